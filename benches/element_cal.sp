@@ -27,10 +27,14 @@ Logeven element calibration: residual charge error and per-sample pole
 .meas tran voc_3_n find v(xe0.xel.vocn) at={(pole_first+2*pole_step)*T+0.95*T}
 .meas tran voc_3 param='voc_3_p-voc_3_n'
 .meas tran pole_cycles param='pole_step'
+.meas tran period_s param='T'
+.meas tran settle_cycle param='settle_cycle'
 
 .control
 set num_threads=1
 run
+let vocd = v(xe0.xel.vocp)-v(xe0.xel.vocn)
+wrdata settle.txt vocd
 * batch mode would run the .tran card again after this block
 quit
 .endc

@@ -9,7 +9,7 @@ Logeven hold: V_OC drift from the last calibration cycle through 51.2 us of use
 .include stim/hold.inc
 * paired switches and input pairs 3 sigma apart, the p half leakier (tools/mismatch.py)
 .include stim/mismatch_hold.inc
-xe0 cal0 d0 rstb p1 p1b p2 p2b busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err=0.01
+xe0 cal0 d0 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err=0.01
 * bias lines of the absent elements
 vib1 ibc1 0 1.1
 vib2 ibc2 0 1.1

@@ -23,6 +23,7 @@ C_HOLD_UM2 = (22.2 + 0.15) ** 2
 WINDOW = 32          # cycles of each opposite-data window in element_cal
 FULL_SCALE = 14      # unit charges from code 0 to code 7
 SETTLE_BAND = 0.010  # volts, for startup
+KICK_BAND = 0.001    # volts of differential V_OC, for element_cal
 SUPPLY_SETTLED = 0.95
 
 
@@ -93,9 +94,37 @@ def residual(values):
     return {"residual_pct": abs(signed), "residual_signed_pct": signed}
 
 
-def element_cal(values):
+def calibration(values):
     return residual(values) | {"pole": pole(*need(values, "voc_1", "voc_2", "voc_3", "pole_cycles")),
                                "pole_predicted": pole_predicted()}
+
+
+def kick(time, wave, start, end, band=KICK_BAND):
+    """Largest departure of wave from its value at end, between start and end, and the time from start
+    until the wave last leaves the band around that value (0 if it never does)."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasureError(f"the window {start:g} to {end:g} s is not inside the run")
+    final = np.interp(end, time, wave)
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    departure = np.interp(points, time, wave) - final
+    peak = departure[np.argmax(np.abs(departure))]
+    outside = np.nonzero(np.abs(departure) > band)[0]
+    settle = points[outside[-1] + 1] - start if len(outside) else 0.0
+    return peak, settle
+
+
+def element_cal(values, folder):
+    """Residual and pole, and the kick of V_OC in phase 2 of a calibration cycle near the end of the run.
+
+    The kick is taken from the clock's falling edge, which starts phase 2 after the non-overlap gap,
+    to the end-of-phase-2 sample at 0.95 T that the pole also uses.
+    """
+    period, cycle = need(values, "period_s", "settle_cycle")
+    time, (voc,) = read_table(folder / "settle.txt", 1)
+    peak, settle = kick(time, voc, (cycle + 0.5) * period, (cycle + 0.95) * period)
+    return calibration(values) | {"kick_mv": 1000 * peak, "settle_ns": 1e9 * settle}
 
 
 # CYCLE CHARGES
@@ -243,8 +272,8 @@ def ripple(values, folder):
     return {**{f"err_copy{index}_pct_fs": error for index, error in enumerate(errors, 1)}, "err_pct_fs": max(errors)}
 
 
-BENCHES = {"element_cal": element_cal, "residual": residual, "hold": hold, "range": correction_range}
-TABLES = {"dac": dac, "startup": startup, "ripple": ripple}
+BENCHES = {"residual": residual, "hold": hold, "range": correction_range}
+TABLES = {"element_cal": element_cal, "dac": dac, "startup": startup, "ripple": ripple}
 
 
 def main(argv):

@@ -1,8 +1,8 @@
 * Element 0, built high by err0, and its nominal twin, element 1, with the integrator samples
 * that the residual measurement needs (cycle numbers from the stimulus file).
 
-xe0 cal0 d0 rstb p1 p1b p2 p2b busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err={err0}
-xe1 cal1 d1 rstb p1 p1b p2 p2b busp busn calp caln vrefp vrefn vcm ibc1 vdd 0 slice err={err1}
+xe0 cal0 d0 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err={err0}
+xe1 cal1 d1 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc1 vdd 0 slice err={err1}
 * bias lines of the absent elements
 vib2 ibc2 0 1.1
 vib3 ibc3 0 1.1

@@ -9,9 +9,9 @@ Logeven correction range: elements built 3% high and 3% low
 .param built=0.03
 .include rig.inc
 .include stim/range.inc
-xe0 cal0 d0 rstb p1 p1b p2 p2b busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err={built}
-xe1 cal1 d1 rstb p1 p1b p2 p2b busp busn calp caln vrefp vrefn vcm ibc1 vdd 0 slice err={-built}
-xe2 cal2 d2 rstb p1 p1b p2 p2b busp busn calp caln vrefp vrefn vcm ibc2 vdd 0 slice err=0
+xe0 cal0 d0 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err={built}
+xe1 cal1 d1 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc1 vdd 0 slice err={-built}
+xe2 cal2 d2 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc2 vdd 0 slice err=0
 * bias lines of the absent elements
 vib3 ibc3 0 1.1
 vib4 ibc4 0 1.1

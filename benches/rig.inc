@@ -13,7 +13,7 @@ ibias vibx ibias 10u
 vclk clk_s 0 pulse(0 {vdd} {clk_start} 0.2n 0.2n {T/2-0.2n} {T})
 rclk clk_s clk 50
 
-xclk clk p1 p1b p1e p1eb p2 p2b dclk vdd 0 clkgen
+xclk clk p1 p1b p1e p1eb p2 p2b p7 dclk vdd 0 clkgen
 xbias ibias vrefp vrefn vcm ibsum ibc0 ibc1 ibc2 ibc3 ibc4 ibc5 ibc6 ibc7 vdd 0 bias
 xrstb rst_n 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2
 xrst rst_n 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
@@ -25,8 +25,8 @@ cwbusp busp 0 50f
 cwbusn busn 0 50f
 
 * ONE ELEMENT WITH ITS SWITCH LOGIC
-.subckt slice cal d rstb p1 p1b p2 p2b busp busn calp caln vrefp vrefn vcm ib vdd vss err=0
-xctl cal d rstb p1 p1b p2 p2b s3 s3b s45 s45b s6 s6b s7 s7b dhi dhib dlo dlob cv cvb cd cdb cx cxb ro rob mu mub vdd vss element_ctl
+.subckt slice cal d rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ib vdd vss err=0
+xctl cal d rstb p1 p1b p2 p2b p7 s3 s3b s45 s45b s6 s6b s7 s7b dhi dhib dlo dlob cv cvb cd cdb cx cxb ro rob mu mub vdd vss element_ctl
 xcap tp tn bp bn cp cn element_caps err={err}
 xel tp tn bp bn cp cn busp busn calp caln vrefp vrefn vcm ib p1 p1b p2 p2b
 + s3 s3b s45 s45b s6 s6b s7 s7b dhi dhib dlo dlob cv cvb cd cdb cx cxb ro rob mu mub vdd vss element

@@ -9,7 +9,7 @@ Logeven start-up: bias, summing integrator, one element and clocks from a 5 us s
 .include rig.inc
 .param ramp=5u clk_start=5u
 .include stim/startup.inc
-xe0 cal0 d0 rstb p1 p1b p2 p2b busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err=0.01
+xe0 cal0 d0 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err=0.01
 vib1 ibc1 0 1.1
 vib2 ibc2 0 1.1
 vib3 ibc3 0 1.1

@@ -1,4 +1,4 @@
-.subckt element_ctl cal d rstb p1 p1b p2 p2b s3 s3b s45 s45b s6 s6b s7 s7b dhi dhib dlo dlob cv cvb cd cdb cx cxb ro rob
+.subckt element_ctl cal d rstb p1 p1b p2 p2b p7 s3 s3b s45 s45b s6 s6b s7 s7b dhi dhib dlo dlob cv cvb cd cdb cx cxb ro rob
 + mu mub vdd vss
 * MODE STEPS
 * 0.42/1.2 um, l 3.2 um: one stage gives the first step, at least 0.6 ns at ff_hot
@@ -25,19 +25,24 @@ xm13 s3b s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 xm14 s3b s3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * S6 AND S7
-* One NAND of cal and c2 drives both s6 and s7b through a transmission gate that opens in reset,
-* where xm21 holds s6 high and xm22 holds s7b low. This saves a second gate for the reset term.
-* 3/4 um: two 30 fF nodes through the gate, 0.47 ns edges at ss_cold
+* s6 is the NAND of cal and c2, held high in reset by xm21.
+* 3/4 um: 30 fF and the s6b inverter, 0.47 ns edges at ss_cold
 xm15 s6 cal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm16 s6 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm17 s7b cal s7b_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm18 s7b_x c2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 3/8 um: in series with the NAND
-xm19 s7b ro s6 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm20 s7b rstb s6 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm17 s6 cal s6_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm18 s6_x c2 s6_x2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm20 s6_x2 rstb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 0.42/1 um: reset only, no timing
 xm21 s6 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm22 s7b ro vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* S7 is closed in reset, and in calibration while p7 is high: it opens for the start of every phase 2,
+* while the C_CAL plate kick settles in the hold connection, and then joins the integrator.
+* s7b = not (ro or (s6b and p7)); 1.68/4 um for two in series into 15 fF
+xm19 s7b ro vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm22 s7b s6b s7b_x vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm79 s7b_x p7 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm80 s7b_y ro vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm81 s7b s6b s7b_y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm82 s7b p7 s7b_y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.84/2 um: 30 fF
 xm23 s6b s6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm24 s6b s6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -35,7 +35,7 @@ def test_residual_figure_is_magnitude_and_keeps_sign_apart():
     names = ["vint_unit", "vint_mid", "vint_a", "vint_b", "vint_end"]
     values = dict(zip(names, windows(-0.0002)))
     values |= {"voc_1": 0.1, "voc_2": 0.15, "voc_3": 0.175, "pole_cycles": 40}
-    figures = measure.element_cal(values)
+    figures = measure.calibration(values)
     assert figures["residual_pct"] == pytest.approx(0.02)
     assert figures["residual_signed_pct"] == pytest.approx(-0.02)
 
@@ -64,6 +64,39 @@ def test_pole_prediction_is_charge_ratio():
     assert measure.pole_predicted() == pytest.approx(1 - 27.0 / 999.0, abs=3e-4)
 
 
+# KICK OF V_OC
+@pytest.mark.parametrize("amplitude", [0.02, -0.02])
+def test_kick_known_answer(amplitude):
+    time = np.linspace(0, 50e-9, 5001)
+    tau, step = 2e-9, time[2700]
+    wave = 0.1 + np.where(time >= step, amplitude * np.exp(-(time - step) / tau), 0.0)
+    peak, settle = measure.kick(time, wave, 25e-9, 47.5e-9)
+    assert peak == pytest.approx(amplitude, rel=1e-3)
+    assert settle == pytest.approx(2e-9 + tau * math.log(0.02 / 0.001), abs=2e-11)
+
+
+def test_kick_that_stays_in_the_band_settles_at_once():
+    time = np.linspace(0, 50e-9, 501)
+    peak, settle = measure.kick(time, 0.1 + 0.0002 * np.sin(time * 1e9), 25e-9, 47.5e-9)
+    assert settle == 0.0 and abs(peak) < 0.0005
+
+
+def test_kick_outside_the_run_fails():
+    time = np.linspace(0, 50e-9, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.kick(time, np.zeros_like(time), 40e-9, 60e-9)
+
+
+def test_element_cal_without_waveform_fails(tmp_path):
+    values = dict(zip(["vint_unit", "vint_mid", "vint_a", "vint_b", "vint_end"], windows(0.0002)))
+    values |= {"voc_1": 0.1, "voc_2": 0.15, "voc_3": 0.175, "pole_cycles": 40, "period_s": 50e-9, "settle_cycle": 258}
+    with pytest.raises(measure.MeasureError):
+        measure.element_cal(values, tmp_path)
+    (tmp_path / "settle.txt").write_text("1e-9 0.1\nnot a number\n")
+    with pytest.raises(measure.MeasureError):
+        measure.element_cal(values, tmp_path)
+
+
 # READING
 def test_read_values_takes_ngspice_lines():
     text = "vint_a              =  1.234e-01 at=  1.95e-05\npole_cycles = 4.000000e+01\njunk line = x\n"
@@ -73,7 +106,7 @@ def test_read_values_takes_ngspice_lines():
 def test_missing_and_garbled_values_fail():
     values = measure.read_values((CASES / "element_cal_garbled.log").read_text())
     with pytest.raises(measure.MeasureError):
-        measure.element_cal(values)
+        measure.calibration(values)
     with pytest.raises(measure.MeasureError):
         measure.need({"a": math.nan}, "a")
 
@@ -83,11 +116,18 @@ def test_command_line_fails_on_missing_file(tmp_path, capsys):
         measure.main(["measure.py", "element_cal", str(tmp_path / "absent.log")])
 
 
-def test_command_line_reads_a_log(capsys):
-    measure.main(["measure.py", "element_cal", str(CASES / "element_cal_known.log")])
+def test_command_line_reads_a_run_folder(capsys, tmp_path):
+    log = (CASES / "element_cal_known.log").read_text()
+    (tmp_path / "run.log").write_text(log + "period_s = 5e-08\nsettle_cycle = 10\n")
+    time = np.linspace(0, 600e-9, 60001)
+    wave = 0.05 + np.where(time >= 530e-9, -0.004 * np.exp(-(time - 530e-9) / 1e-9), 0.0)
+    np.savetxt(tmp_path / "settle.txt", np.column_stack([time, wave]))
+    measure.main(["measure.py", "element_cal", str(tmp_path)])
     printed = measure.read_values(capsys.readouterr().out)
     assert printed["residual_pct"] == pytest.approx(0.03, rel=1e-6)
     assert printed["pole"] == pytest.approx(0.975, rel=1e-6)
+    assert printed["kick_mv"] == pytest.approx(-4, rel=1e-3)
+    assert printed["settle_ns"] == pytest.approx(5 + math.log(4), abs=0.02)
 
 
 # INL

@@ -58,7 +58,8 @@ def element_cal(calibrate=True):
             pwl("cal0", "cal0", cal0, "3n"), pwl("d0", "d0", d0, "3n"),
             pwl("cal1", "cal1", cal1, "3n"), pwl("d1", "d1", d1, "3n")]
     params = (f".param unit_start={start} window_a={start + UNIT} window_b={start + UNIT + WINDOW} "
-              f"window_end={start + UNIT + 2 * WINDOW} pole_first={RESET + 20} pole_step=40")
+              f"window_end={start + UNIT + 2 * WINDOW} pole_first={RESET + 20} pole_step=40 "
+              f"settle_cycle={RESET + first - 2}")
     return HEADER + params + "\n" + "\n".join(body) + "\n"
 
 

@@ -15,7 +15,7 @@ We write one side of the differential element (p); the n side is its mirror. Nod
 In calibration the amplifier's loop is closed through C_HOLD and C_OS in phase 2 and through C_F in phase 1.
 Out of calibration it is closed through C_HOLD and C_OS only.
 
-## Calibration mode (S4, S5, S7 closed; S6 open)
+## Calibration mode (S4 and S5 closed, S7 closed while p7 is high, S6 open)
 
 Phase 1. S8 holds t, c, x and s at vrefn. Sh is open, so C_HOLD's charge q_H is frozen whatever s and
 the output do. C_F joins g and the output, and the amplifier drives g to its own virtual ground g1
@@ -24,9 +24,12 @@ output. The element's and C_REF's bottom plates return to their phase-1 referenc
 plate to vcm, against the reset.
 
 End of phase 1. S8 opens while p1e falls. This single shared switch sets the sampling instant of every
-calibration. Then C_F leaves g, and g holds C_OS's charge.
+calibration. Then C_F leaves g, and g holds C_OS's charge. Then S7 opens, so s floats with C_OS.
 
-Phase 2. The isolated set {t, c, x, s, C_OS's s plate, C_HOLD's s plate} receives the bottom-plate charge
+Phase 2 starts in the hold connection. Sh joins h to s, whose charge is conserved, and the bottom plates and the
+C_CAL plate switch while {t, c, x} float on their own. The C_CAL plate's kick on V_OC settles in this fast loop
+and V_OC returns to its held value. When p7 rises, S7 joins x to s, and the isolated set
+{t, c, x, s, C_OS's s plate, C_HOLD's s plate} holds the bottom-plate charge
 
     Q_in = C_DAC (vrefn - vrefp) + C_REF (vrefp - vrefn) + C_CAL (V_OC+ - vcm)
 
