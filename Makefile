@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(addprefix benches/stim/,element_cal.inc element_cal_twin.inc hold.inc range.inc dac.inc startup.inc ripple.inc)
 MISMATCH := $(addprefix benches/stim/,mismatch_hold.inc mismatch_ripple.inc)
 
-.PHONY: all sim test signoff pytest pending gmid convergence clean
+.PHONY: all sim test signoff pytest pending gmid convergence layout clean
 
 all: build/sequencer.vvp $(STIMULUS) $(MISMATCH)
 
@@ -20,6 +20,12 @@ $(MISMATCH) &: tools/mismatch.py
 # MAIN JOB
 sim: all
 	$(SIGNOFF) sim signoff/logeven.toml dac --corner tt --out build/sim
+
+# LAYOUT
+layout: build/element.gds
+
+build/element.gds: layout/element.py
+	python3 layout/element.py $@
 
 # TESTS
 test: all
