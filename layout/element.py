@@ -82,7 +82,7 @@ DROP_WIDTH = 0.2
 LEAD_PITCH = 0.8
 CHANNEL_MARGIN = 0.8
 ZONE = 1.5
-INNER_LEADS = 12
+INNER_LEADS = 9
 OUTER_LEADS = 10
 CAP_GAP = 3.0
 
@@ -277,14 +277,16 @@ def build(folder):
                  ("ota_sd_n", channel_height(ota_sd_n, (ota_n, False))),
                  ("ota_sd_p", channel_height(ota_sd_p, (ota_p, False))), ("ota_p", row_height(ota_p)),
                  ("ota_gate_p", channel_height(ota_gate_p, (ota_p, True)))]
-    sd_height = max(channel_height(tg_sd, (tg_n, False), (tg_p, False)),
-                    sum(h for _, h in stack_ota) + 2 * ZONE - row_height(tg_p) - row_height(tg_n))
-    stack_tg = [("tg_gate_p", channel_height(tg_gate_p, (tg_p, True))), ("tg_p", row_height(tg_p)),
-                ("tg_sd", sd_height), ("tg_n", row_height(tg_n)),
+    # the switch rows hug their strip channel, so the held nodes have short drops, and the
+    # height that the amplifier needs is taken up by the gate drops instead
+    sd_height = channel_height(tg_sd, (tg_n, False), (tg_p, False))
+    slack = max(0, sum(h for _, h in stack_ota) + 2 * ZONE - row_height(tg_p) - sd_height - row_height(tg_n)) / 2
+    stack_tg = [("tg_gate_p", channel_height(tg_gate_p, (tg_p, True))), ("slack_p", slack),
+                ("tg_p", row_height(tg_p)), ("tg_sd", sd_height), ("tg_n", row_height(tg_n)), ("slack_n", slack),
                 ("tg_gate_n", channel_height(tg_gate_n, (tg_n, True)))]
     span = {}
     for stack, y in ((stack_tg, 0), (stack_ota, None)):
-        y = span["tg_p"][0] + ZONE if y is None else y
+        y = span["tg_gate_p"][1] + ZONE if y is None else y
         for name, h in stack:
             span[name] = (y, y + h)
             y += h
@@ -342,8 +344,11 @@ def build(folder):
     for channel, name in channels.items():
         bottom, top = span[name]
         nets = {net for x, _, net in channel.pins if x < 0 or not channel.split} | set(channel.extra)
+        # the two nets of a pair take opposite sides of the channel, with the supplies outermost
         supplies = sorted(nets & {"vdd", "vss"})
-        order = supplies[:1] + sorted(nets - {"vdd", "vss"}) + supplies[1:]
+        low = sorted(n for n in nets if n < mirror_net(n) and mirror_net(n) in nets)
+        high = [mirror_net(n) for n in reversed(low)]
+        order = supplies[:1] + low + sorted(nets - set(supplies + low + high)) + high + supplies[1:]
         first = (bottom + top) / 2 - (len(order) - 1) / 2 * TRACK_PITCH
         channel.tracks = {net: first + i * TRACK_PITCH for i, net in enumerate(order)}
 
@@ -397,6 +402,7 @@ def build(folder):
             drawing.m4(net, wire.left, wire.bottom, wire.right, wire.top)
             drawing.via3(x, exit[1], net)
             drawing.square(M3, x, exit[1], 0.6, 0.45)
+        return x
 
     def inner_end(channel, net, side):
         low, high = reach[(channel, net, side if channel.split else 0)]
@@ -404,9 +410,9 @@ def build(folder):
 
     # INNER LEADS: SWITCH CHANNEL TO AMPLIFIER
     ota_channels = [ota_gate_n, ota_sd_n, ota_sd_p, ota_gate_p]
-    joined = set()
+    joined, placed = set(), {}
     for side in (-1, 1):
-        xs = [side * (ota_half + ZONE + (i + 0.5) * LEAD_PITCH) for i in range(INNER_LEADS)]
+        slots = [side * (ota_half + ZONE + (i + 0.5) * LEAD_PITCH) for i in range(INNER_LEADS)]
         for left_net in sorted(tg_sd.tracks, key=lambda n: abs(tg_sd.tracks[n] - total_height / 2)):
             net = left_net if side < 0 else mirror_net(left_net)
             targets = [c for c in ota_channels if (c, net, 0) in reach or net in c.extra]
@@ -417,7 +423,8 @@ def build(folder):
                     extend(channel, net, 0, side * ota_half)
             stubs = [(tg_sd, side, tg_sd.tracks[left_net], inner_end(tg_sd, net, side))]
             stubs += [(c, 0, c.tracks[net], reach[(c, net, 0)][0 if side < 0 else 1]) for c in targets]
-            lead(net, stubs, xs)
+            mirrored = [-placed[left_net]] if side > 0 and left_net in placed else []
+            placed[net if side < 0 else None] = lead(net, stubs, mirrored + slots)
             joined.add(net)
 
     # AMPLIFIER TRUNKS
