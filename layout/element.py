@@ -8,7 +8,7 @@ import klayout.db as db
 # SWITCHES, LEFT HALF, FROM THE AMPLIFIER OUTWARD
 # name, a, b, en, enb, wn, wp, lvt. The right half is the mirror image.
 SWITCHES = [
-    ("xro", "vocp", "vocn", "ro", "rob", 1, 1, True),  # the one unpaired switch, on the left only
+    ("xro", "vocp", "vocn", "ro", "rob", 1, 1, True),  # unpaired, left only
     ("xfpo", "fpm", "gn", "ro", "rob", 0.5, 0.5, False),
     ("xfpc", "fpm", "gn", "mub", "mu", 0.5, 0.5, False),
     ("xfpg", "fp", "fpm", "p1", "p1b", 0.5, 0.5, False),
@@ -31,7 +31,7 @@ SWITCHES = [
 # OTA_CAL, LEFT HALF FROM THE AXIS OUTWARD, THEN THE BIAS DEVICES OF EACH SIDE
 # name, model, w per finger, l, fingers, a, gate, b, body. Strips alternate a b a.
 PLVT, NFET = "pfet_01v8_lvt", "nfet_01v8"
-PAIR_UNIT = (PLVT, 5, 0.5, 2)  # four units a side give the 40/0.5 um pair
+PAIR_UNIT = (PLVT, 5, 0.5, 2)  # four units a side make the 40/0.5 um pair
 PAIR_ORDER = "ABBAABBA"  # common centroid, with a dummy unit at each end
 OTA_P = [
     ("xmt", PLVT, 6, 1, 2, "vdd", "ib", "tail", "vdd"),  # half of the 24/1 um tail
@@ -86,8 +86,9 @@ INNER_LEADS = 9
 OUTER_LEADS = 10
 CAP_GAP = 3.0
 
-MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4, NWELL = (
-    (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (64, 20))
+# GDS LAYERS
+DIFF, TAP, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4, NWELL = (
+    (65, 20), (65, 44), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (64, 20))
 M3_LABEL = (70, 5)
 
 
@@ -132,7 +133,10 @@ class Drawing:
         self.generated = self.layout.top_cell()
         self.top = self.layout.create_cell("element")
         self.cells = [i.cell for i in sorted(self.generated.each_inst(), key=lambda i: i.bbox().left)]
-        self.m4_wires = []  # (box, net), so that leads can be placed around each other
+        self.m4_wires = []  # (box, net)
+
+    def place(self, cell, trans):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
     def box(self, layer, x1, y1, x2, y2):
         shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -146,6 +150,9 @@ class Drawing:
     def shapes(self, cell, layer):
         region = db.Region(cell.begin_shapes_rec(self.layout.layer(*layer))).merged()
         return [p.bbox().to_dtype(self.layout.dbu) for p in region.each()]
+
+    def label(self, text, x, y):
+        self.top.shapes(self.layout.layer(*M3_LABEL)).insert(db.DText(text, db.DTrans(x, y)))
 
     def via1(self, x, y, gate=False):
         self.square(VIA1, x, y, 0.15)
@@ -169,344 +176,358 @@ class Drawing:
         return all(other == net or not box.enlarged(0.399, 0.399).overlaps(used)
                    for box in boxes for used, other in self.m4_wires)
 
-
-class Row:
-    """Transistors in a line, strips dropped to one channel and gates to another."""
-
-    def __init__(self, kind):
-        self.kind = kind
-        self.items = []  # x, device, mirrored
+    def write(self, path):
+        self.layout.delete_cell(self.generated.cell_index())
+        self.layout.write(path)
 
 
 class Channel:
+    """Level-three tracks, one a net. A split channel is two mirrored halves, named by the left one."""
+
     def __init__(self, split=False, extra=()):
-        self.split = split  # separate left and right halves, mirrored track for track
+        self.split = split
         self.extra = list(extra)
         self.pins = []  # x, y, net
-        self.tracks = {}  # net -> y; on a split channel the right half carries the mirrored net
+        self.tracks = {}  # net -> y
+        self.reach = {}  # (net, side) -> [x min, x max]; side is 0 unless split
 
     def y(self, net, x):
         return self.tracks[mirror_net(net) if self.split and x > 0 else net]
 
+    def extend(self, net, side, x):
+        extent = self.reach.setdefault((net, side if self.split else 0), [x, x])
+        extent[0], extent[1] = min(extent[0], x), max(extent[1], x)
 
-def device_geometry(drawing, cell):
-    """Strips, top gate pads and tap ring of a generated transistor, in its own coordinates."""
-    diff = drawing.shapes(cell, (65, 20))[0]
-    ring = db.DBox()
-    for box in drawing.shapes(cell, (65, 44)):
-        ring += box
-    strips, pads = [], []
-    for box in drawing.shapes(cell, M1):
-        if diff.bottom - 0.01 < box.center().y < diff.top + 0.01:
-            strips.append(box)
-        elif box.center().y > diff.top:
-            pads.append(box)
-    return sorted(strips, key=lambda b: b.left), pads, ring
+    def end(self, net, side, inward=False):
+        """The end of a net's track towards the given side, or towards the axis."""
+        low, high = self.reach[(net, side if self.split else 0)]
+        return low if (side < 0) != inward else high
 
-
-def build(folder):
-    # VARIANTS
-    dummy = ("dummy",) + PAIR_UNIT + ("vdd", "vdd", "vdd", "vdd")
-    pair = [dummy] + [(("xm2",) + PAIR_UNIT + ("tail", "gn", "foldp", "vdd")) if side == "A" else
-                      (("xm1",) + PAIR_UNIT + ("tail", "gp", "foldn", "vdd")) for side in PAIR_ORDER] + [dummy]
-    switches = [switch_devices(s) for s in SWITCHES]
-    devices = [d for s in switches for d in s] + pair + OTA_P + OTA_N
-    devices += [d for side in OTA_P_BIAS + OTA_N_BIAS for d in side]
-    variants = sorted({d[1:5] for d in devices}) + [("cap", c[1], c[1], 1) for c in CAPS]
-    drawing = Drawing(generate(variants, folder))
-    cell_of = dict(zip(variants, drawing.cells))
-    geometry = {v: device_geometry(drawing, cell_of[v]) for v in variants if v[0] != "cap"}
-
-    def width(device):
-        return cell_of[device[1:5]].dbbox().width()
-
-    def height(device):
-        return cell_of[device[1:5]].dbbox().height()
-
-    # AMPLIFIER ROWS
-    ota_p, ota_n = Row("p"), Row("n")
-    unit = width(dummy) + DEVICE_GAP
-    for index, device in enumerate(pair):
-        ota_p.items.append(((index - (len(pair) - 1) / 2) * unit, device, index >= len(pair) / 2))
-
-    def place_sides(row, left, bias, start):
-        end = start
-        for side, extra in ((-1, bias[0]), (1, bias[1])):
-            x = start
-            for device in [d if side < 0 else mirror_device(d) for d in left] + extra:
-                x += width(device) / 2
-                row.items.append((side * x, device, side > 0))
-                x += width(device) / 2 + DEVICE_GAP
-            end = max(end, x)
-        return end
-
-    ota_half = max(place_sides(ota_p, OTA_P, OTA_P_BIAS, len(pair) / 2 * unit),
-                   place_sides(ota_n, OTA_N, OTA_N_BIAS, DEVICE_GAP))
-
-    # SWITCH ROWS
-    tg_n, tg_p = Row("n"), Row("p")
-    tg_start = ota_half + ZONE + INNER_LEADS * LEAD_PITCH + ZONE
-    x = tg_start
-    for index, (n, p) in enumerate(switches):
-        pitch = max(width(n), width(p), 2.2) + DEVICE_GAP
-        for row, device in ((tg_n, n), (tg_p, p)):
-            row.items.append((-(x + pitch / 2), device, False))
-            if index:
-                row.items.append((x + pitch / 2, mirror_device(device), True))
-        x += pitch
-    tg_end = x
-
-    # CHANNELS AND VERTICAL STACK
-    tg_gate_n, tg_sd, tg_gate_p = Channel(), Channel(split=True), Channel()
-    ota_gate_n, ota_sd_n, ota_sd_p, ota_gate_p = Channel(), Channel(), Channel(extra=PASS_THROUGH), Channel()
-    rows = {tg_n: (tg_sd, tg_gate_n), tg_p: (tg_sd, tg_gate_p), ota_p: (ota_sd_p, ota_gate_p),
-            ota_n: (ota_sd_n, ota_gate_n)}
-
-    def row_height(row):
-        return max(height(d) for _, d, _ in row.items)
-
-    def channel_height(channel, *sources):
-        nets = set(channel.extra)
-        for row, gate in sources:
-            for x, (_, _, _, _, _, a, g, b, body), _ in row.items:
-                if not channel.split or x < 0:
-                    nets |= {g} if gate else {a, b, body}
-        return len(nets) * TRACK_PITCH + 2 * CHANNEL_MARGIN
-
-    stack_ota = [("ota_gate_n", channel_height(ota_gate_n, (ota_n, True))), ("ota_n", row_height(ota_n)),
-                 ("ota_sd_n", channel_height(ota_sd_n, (ota_n, False))),
-                 ("ota_sd_p", channel_height(ota_sd_p, (ota_p, False))), ("ota_p", row_height(ota_p)),
-                 ("ota_gate_p", channel_height(ota_gate_p, (ota_p, True)))]
-    # the switch rows hug their strip channel, so the held nodes have short drops, and the
-    # height that the amplifier needs is taken up by the gate drops instead
-    sd_height = channel_height(tg_sd, (tg_n, False), (tg_p, False))
-    slack = max(0, sum(h for _, h in stack_ota) + 2 * ZONE - row_height(tg_p) - sd_height - row_height(tg_n)) / 2
-    stack_tg = [("tg_gate_p", channel_height(tg_gate_p, (tg_p, True))), ("slack_p", slack),
-                ("tg_p", row_height(tg_p)), ("tg_sd", sd_height), ("tg_n", row_height(tg_n)), ("slack_n", slack),
-                ("tg_gate_n", channel_height(tg_gate_n, (tg_n, True)))]
-    span = {}
-    for stack, y in ((stack_tg, 0), (stack_ota, None)):
-        y = span["tg_gate_p"][1] + ZONE if y is None else y
-        for name, h in stack:
-            span[name] = (y, y + h)
-            y += h
-    total_height = span["tg_gate_n"][1]
-    channels = {tg_gate_p: "tg_gate_p", tg_sd: "tg_sd", tg_gate_n: "tg_gate_n", ota_gate_n: "ota_gate_n",
-                ota_sd_n: "ota_sd_n", ota_sd_p: "ota_sd_p", ota_gate_p: "ota_gate_p"}
-    sd_edge = {tg_p: span["tg_p"][1], tg_n: span["tg_n"][0], ota_n: span["ota_n"][1], ota_p: span["ota_p"][0]}
-
-    # TRANSISTORS
-    for row, (sd_channel, gate_channel) in rows.items():
-        edge = sd_edge[row]
-        up = row in (tg_p, ota_n)  # strips rise to a channel above, gates drop
-        for x, device, mirrored in row.items:
-            name, model, w, l, nf, a, g, b, body = device
-            cell = cell_of[(model, w, l, nf)]
-            strips, pads, ring = geometry[(model, w, l, nf)]
-            box = cell.dbbox()
-            rotation = {(False, False): db.DTrans.R0, (False, True): db.DTrans.M90,
-                        (True, False): db.DTrans.M0, (True, True): db.DTrans.R180}[(up, mirrored)]
-            trans = db.DTrans(rotation, db.DVector(x, edge + box.bottom if up else edge - box.bottom))
-            drawing.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-            def at(px, py):
-                point = trans * db.DPoint(px, py)
-                return point.x, point.y
-
-            for index, strip in enumerate(strips):
-                sx, sy = at(strip.center().x, strip.bottom + 0.16)
-                drawing.via1(sx, sy)
-                sd_channel.pins.append((sx, sy, a if index % 2 == 0 else b))
-
-            # the generated gate pads are under the minimum area, so both rows of them are widened
-            left, right = min(p.left for p in pads), max(p.right for p in pads)
-            for pad_y in (pads[0].center().y, -pads[0].center().y):
-                drawing.box(M1, *at(min(left, -0.18), pad_y - 0.13), *at(max(right, 0.18), pad_y + 0.13))
-            gx, gy = at((left + right) / 2, pads[0].center().y)
-            drawing.via1(gx, gy, gate=True)
-            gate_channel.pins.append((gx, gy, g))
-
-            # n bodies tap the left corner of the ring and p bodies the right, so that the two rows
-            # of switches never drop different nets at one place
-            bx, by = at(ring.left + 0.085 if row.kind == "n" else ring.right - 0.085, ring.bottom + 0.085)
-            drawing.square(MCON, bx, by, 0.17)
-            drawing.square(M1, bx, by, 0.32)
-            drawing.via1(bx, by)
-            sd_channel.pins.append((bx, by, body))
-
-    # WELLS
-    for row, name, halves in ((tg_p, "tg_p", (-1, 1)), (ota_p, "ota_p", (0,))):
-        for half in halves:
-            xs = [x + s * width(d) / 2 for x, d, _ in row.items for s in (-1, 1) if x * half >= 0]
-            drawing.box(NWELL, min(xs) - 0.3, span[name][0] - 0.3, max(xs) + 0.3, span[name][1] + 0.3)
-
-    # TRACKS
-    for channel, name in channels.items():
-        bottom, top = span[name]
-        nets = {net for x, _, net in channel.pins if x < 0 or not channel.split} | set(channel.extra)
+    def assign(self, nets, bottom, top):
         # the two nets of a pair take opposite sides of the channel, with the supplies outermost
         supplies = sorted(nets & {"vdd", "vss"})
         low = sorted(n for n in nets if n < mirror_net(n) and mirror_net(n) in nets)
         high = [mirror_net(n) for n in reversed(low)]
         order = supplies[:1] + low + sorted(nets - set(supplies + low + high)) + high + supplies[1:]
         first = (bottom + top) / 2 - (len(order) - 1) / 2 * TRACK_PITCH
-        channel.tracks = {net: first + i * TRACK_PITCH for i, net in enumerate(order)}
+        self.tracks = {net: first + i * TRACK_PITCH for i, net in enumerate(order)}
 
-    # DROPS
-    reach = {}  # (channel, net, side) -> [x min, x max]; side is 0 on a channel that is not split
 
-    def extend(channel, net, side, x):
-        extent = reach.setdefault((channel, net, side), [x, x])
-        extent[0], extent[1] = min(extent[0], x), max(extent[1], x)
+class Row:
+    """Transistors in a line, strips dropped to one channel and gates to the other."""
 
-    for channel in channels:
-        landed = {}  # track y -> x of its vias
-        for x, y, net in sorted(channel.pins):
-            ty = channel.y(net, x)
-            drawing.box(M2, x - DROP_WIDTH / 2, y, x + DROP_WIDTH / 2, ty)
-            near = [v for v in landed.get(ty, []) if abs(v - x) < 0.6]
-            if near:
-                # two strips of one net a few tens of nm apart share the via already there
-                drawing.box(M2, near[0], ty - 0.185, x, ty + 0.185)
-            else:
-                drawing.via2(x, ty)
-                landed.setdefault(ty, []).append(x)
-            extend(channel, net, (-1 if x < 0 else 1) if channel.split else 0, x)
+    def __init__(self, kind, up, sd, gate):
+        self.kind, self.up, self.sd, self.gate = kind, up, sd, gate  # up: strips rise and gates drop
+        self.items = []  # x, device, mirrored
 
-    zone_m3, zone_m2 = [], []  # wires between the blocks, (box, net) and x
 
-    def lead(net, stubs, xs, exit=None):
-        """A vertical lead on level two at the first free x, joining the tracks of stubs, which run in
-        on level three from where they end now. A capacitor terminal at exit joins on level four."""
-        for x in xs:
+class Element:
+    def __init__(self, folder):
+        dummy = ("dummy",) + PAIR_UNIT + ("vdd", "vdd", "vdd", "vdd")
+        a = ("xm2",) + PAIR_UNIT + ("tail", "gn", "foldp", "vdd")
+        b = ("xm1",) + PAIR_UNIT + ("tail", "gp", "foldn", "vdd")
+        self.pair = [dummy] + [a if side == "A" else b for side in PAIR_ORDER] + [dummy]
+        self.switches = [switch_devices(s) for s in SWITCHES]
+        devices = [d for s in self.switches for d in s] + self.pair + OTA_P + OTA_N
+        devices += [d for side in OTA_P_BIAS + OTA_N_BIAS for d in side]
+        variants = sorted({d[1:5] for d in devices}) + [("cap", c[1], c[1], 1) for c in CAPS]
+        self.drawing = Drawing(generate(variants, folder))
+        self.cell = dict(zip(variants, self.drawing.cells))
+
+        self.tg_gate_n, self.tg_sd, self.tg_gate_p = Channel(), Channel(split=True), Channel()
+        self.ota_gate_n, self.ota_sd_n = Channel(), Channel()
+        self.ota_sd_p, self.ota_gate_p = Channel(extra=PASS_THROUGH), Channel()
+        self.ota_channels = [self.ota_gate_n, self.ota_sd_n, self.ota_sd_p, self.ota_gate_p]
+        self.channels = [self.tg_gate_n, self.tg_sd, self.tg_gate_p] + self.ota_channels
+        self.tg_n = Row("n", False, self.tg_sd, self.tg_gate_n)
+        self.tg_p = Row("p", True, self.tg_sd, self.tg_gate_p)
+        self.ota_n = Row("n", True, self.ota_sd_n, self.ota_gate_n)
+        self.ota_p = Row("p", False, self.ota_sd_p, self.ota_gate_p)
+        self.rows = [self.tg_n, self.tg_p, self.ota_n, self.ota_p]
+        self.zone_m2, self.zone_m3 = [], []  # leads between the blocks: x, and (box, net)
+
+    def size(self, device):
+        return self.cell[device[1:5]].dbbox()
+
+    def channel_nets(self, channel):
+        nets = set(channel.extra)
+        for row in self.rows:
+            for x, (_, _, _, _, _, a, g, b, body), _ in row.items:
+                if not (channel.split and x > 0):
+                    nets |= ({g} if row.gate is channel else set()) | ({a, b, body} if row.sd is channel else set())
+        return nets
+
+    def extent(self, part):
+        if isinstance(part, Channel):
+            return len(self.channel_nets(part)) * TRACK_PITCH + 2 * CHANNEL_MARGIN
+        if isinstance(part, Row):
+            return max(self.size(d).height() for _, d, _ in part.items)
+        return part
+
+    # FLOOR PLAN
+    def place_rows(self):
+        unit = self.size(self.pair[0]).width() + DEVICE_GAP
+        for index, device in enumerate(self.pair):
+            x = (index - (len(self.pair) - 1) / 2) * unit
+            self.ota_p.items.append((x, device, x > 0))
+        self.ota_half = max(self.place_sides(self.ota_p, OTA_P, OTA_P_BIAS, len(self.pair) / 2 * unit),
+                            self.place_sides(self.ota_n, OTA_N, OTA_N_BIAS, DEVICE_GAP))
+
+        self.tg_start = x = self.ota_half + 2 * ZONE + INNER_LEADS * LEAD_PITCH
+        for index, (n, p) in enumerate(self.switches):
+            pitch = max(self.size(n).width(), self.size(p).width(), 2.2) + DEVICE_GAP
+            for row, device in ((self.tg_n, n), (self.tg_p, p)):
+                row.items.append((-(x + pitch / 2), device, False))
+                if index:
+                    row.items.append((x + pitch / 2, mirror_device(device), True))
+            x += pitch
+        self.tg_end = x
+
+    def place_sides(self, row, left, bias, start):
+        end = start
+        for side, extra in ((-1, bias[0]), (1, bias[1])):
+            x = start
+            for device in [d if side < 0 else mirror_device(d) for d in left] + extra:
+                x += self.size(device).width() / 2
+                row.items.append((side * x, device, side > 0))
+                x += self.size(device).width() / 2 + DEVICE_GAP
+            end = max(end, x)
+        return end
+
+    def stack(self):
+        ota = [self.ota_gate_n, self.ota_n, self.ota_sd_n, self.ota_sd_p, self.ota_p, self.ota_gate_p]
+        middle = [self.tg_p, self.tg_sd, self.tg_n]
+        # the switch rows hug their strip channel, which keeps the drops of the held nodes short;
+        # the height that the amplifier needs goes into the gate drops instead
+        slack = max(0, sum(map(self.extent, ota)) + 2 * ZONE - sum(map(self.extent, middle))) / 2
+        self.span = {}
+        y = 0
+        for part in [self.tg_gate_p, slack] + middle + [slack, self.tg_gate_n]:
+            self.span[part] = (y, y + self.extent(part))
+            y += self.extent(part)
+        self.height = y
+        y = self.span[self.tg_gate_p][1] + ZONE
+        for part in ota:
+            self.span[part] = (y, y + self.extent(part))
+            y += self.extent(part)
+        for channel in self.channels:
+            channel.assign(self.channel_nets(channel), *self.span[channel])
+
+    # TRANSISTORS
+    def draw_rows(self):
+        for row in self.rows:
+            low, high = self.span[row]
+            edge = high if row.up else low
+            for x, device, mirrored in row.items:
+                self.draw_device(row, x, edge, device, mirrored)
+            if row.kind == "p":
+                halves = (-1, 1) if row is self.tg_p else (0,)
+                for half in halves:
+                    xs = [x + s * self.size(d).width() / 2 for x, d, _ in row.items for s in (-1, 1) if x * half >= 0]
+                    self.drawing.box(NWELL, min(xs) - 0.3, low - 0.3, max(xs) + 0.3, high + 0.3)
+
+    def draw_device(self, row, x, edge, device, mirrored):
+        name, model, w, l, nf, a, g, b, body = device
+        cell = self.cell[(model, w, l, nf)]
+        box = cell.dbbox()
+        rotation = {(False, False): db.DTrans.R0, (False, True): db.DTrans.M90,
+                    (True, False): db.DTrans.M0, (True, True): db.DTrans.R180}[(row.up, mirrored)]
+        trans = db.DTrans(rotation, db.DVector(x, edge + box.bottom if row.up else edge - box.bottom))
+        self.drawing.place(cell, trans)
+
+        def at(px, py):
+            point = trans * db.DPoint(px, py)
+            return point.x, point.y
+
+        diff = self.drawing.shapes(cell, DIFF)[0]
+        ring = db.DBox()
+        for tap in self.drawing.shapes(cell, TAP):
+            ring += tap
+        strips, pads = [], []
+        for metal in self.drawing.shapes(cell, M1):
+            if diff.bottom - 0.01 < metal.center().y < diff.top + 0.01:
+                strips.append(metal)
+            elif metal.center().y > diff.top:
+                pads.append(metal)
+
+        for index, strip in enumerate(sorted(strips, key=lambda s: s.left)):
+            sx, sy = at(strip.center().x, strip.bottom + 0.16)
+            self.drawing.via1(sx, sy)
+            row.sd.pins.append((sx, sy, a if index % 2 == 0 else b))
+
+        # the generated gate pads are under the minimum area, so both rows of them are widened
+        left, right, pad_y = min(p.left for p in pads), max(p.right for p in pads), pads[0].center().y
+        for y in (pad_y, -pad_y):
+            self.drawing.box(M1, *at(min(left, -0.18), y - 0.13), *at(max(right, 0.18), y + 0.13))
+        gx, gy = at((left + right) / 2, pad_y)
+        self.drawing.via1(gx, gy, gate=True)
+        row.gate.pins.append((gx, gy, g))
+
+        # n bodies tap the left corner of the ring and p bodies the right, so that the two rows
+        # of switches never drop different nets at one place
+        bx, by = at(ring.left + 0.085 if row.kind == "n" else ring.right - 0.085, ring.bottom + 0.085)
+        self.drawing.square(MCON, bx, by, 0.17)
+        self.drawing.square(M1, bx, by, 0.32)
+        self.drawing.via1(bx, by)
+        row.sd.pins.append((bx, by, body))
+
+    def draw_drops(self):
+        for channel in self.channels:
+            landed = {}  # track y -> x of its vias
+            for x, y, net in sorted(channel.pins):
+                ty = channel.y(net, x)
+                self.drawing.box(M2, x - DROP_WIDTH / 2, y, x + DROP_WIDTH / 2, ty)
+                near = [v for v in landed.get(ty, []) if abs(v - x) < 0.6]
+                if near:
+                    # strips of one net a few tens of nm apart share the via already there
+                    self.drawing.box(M2, near[0], ty - 0.185, x, ty + 0.185)
+                else:
+                    self.drawing.via2(x, ty)
+                    landed.setdefault(ty, []).append(x)
+                channel.extend(net, -1 if x < 0 else 1, x)
+
+    # LEADS
+    def lead(self, net, stubs, slots, exit=None):
+        """A vertical lead on level two at the first free slot, joining the tracks of stubs (channel,
+        side, y, x where the track ends now), which run in to it. A capacitor terminal at exit joins
+        on level four."""
+        for x in slots:
             boxes = [db.DBox(min(x, end) - 0.2, y - 0.2, max(x, end) + 0.2, y + 0.2) for _, _, y, end in stubs]
             wires = []
             if exit:
                 boxes.append(db.DBox(x - 0.3, exit[1] - 0.225, x + 0.3, exit[1] + 0.225))
                 wires = [db.DBox(min(x, exit[0]) - 0.2, exit[1] - 0.2, max(x, exit[0]) + 0.2, exit[1] + 0.2)]
-            if (all(abs(x - used) > LEAD_PITCH - 0.01 for used in zone_m2) and drawing.m4_free(wires, net)
+            if (all(abs(x - used) > LEAD_PITCH - 0.01 for used in self.zone_m2)
+                    and self.drawing.m4_free(wires, net)
                     and all(other == net or not box.enlarged(0.299, 0.299).overlaps(used)
-                            for box in boxes for used, other in zone_m3)):
+                            for box in boxes for used, other in self.zone_m3)):
                 break
         else:
             raise RuntimeError(f"no room for a lead of {net}")
-        zone_m2.append(x)
-        zone_m3.extend((box, net) for box in boxes)
+        self.zone_m2.append(x)
+        self.zone_m3 += [(box, net) for box in boxes]
         ys = [y for _, _, y, _ in stubs] + ([exit[1]] if exit else [])
-        drawing.box(M2, x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
+        self.drawing.box(M2, x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
         for y in ys:
-            drawing.via2(x, y)
+            self.drawing.via2(x, y)
         for channel, side, _, _ in stubs:
-            extend(channel, net, side, x)
+            channel.extend(net, side, x)
         for wire in wires:
-            drawing.m4(net, wire.left, wire.bottom, wire.right, wire.top)
-            drawing.via3(x, exit[1], net)
-            drawing.square(M3, x, exit[1], 0.6, 0.45)
+            self.drawing.m4(net, wire.left, wire.bottom, wire.right, wire.top)
+            self.drawing.via3(x, exit[1], net)
+            self.drawing.square(M3, x, exit[1], 0.6, 0.45)
         return x
 
-    def inner_end(channel, net, side):
-        low, high = reach[(channel, net, side if channel.split else 0)]
-        return high if (side < 0) == channel.split else low
+    def inner_leads(self):
+        """Join the switch channel to the amplifier's channels, between the two blocks."""
+        self.joined, placed = set(), {}
+        middle = self.height / 2
+        for side in (-1, 1):
+            slots = [side * (self.ota_half + ZONE + (i + 0.5) * LEAD_PITCH) for i in range(INNER_LEADS)]
+            for left_net in sorted(self.tg_sd.tracks, key=lambda n: abs(self.tg_sd.tracks[n] - middle)):
+                net = left_net if side < 0 else mirror_net(left_net)
+                targets = [c for c in self.ota_channels if (net, 0) in c.reach or net in c.extra]
+                if not targets or (net, side) not in self.tg_sd.reach:
+                    continue
+                for channel in targets:
+                    if (net, 0) not in channel.reach:
+                        channel.extend(net, 0, side * self.ota_half)
+                stubs = [(self.tg_sd, side, self.tg_sd.tracks[left_net], self.tg_sd.end(net, side, inward=True))]
+                stubs += [(c, 0, c.tracks[net], c.end(net, side)) for c in targets]
+                mirrored = [-placed[left_net]] if side > 0 and left_net in placed else []
+                placed[net if side < 0 else None] = self.lead(net, stubs, mirrored + slots)
+                self.joined.add(net)
 
-    # INNER LEADS: SWITCH CHANNEL TO AMPLIFIER
-    ota_channels = [ota_gate_n, ota_sd_n, ota_sd_p, ota_gate_p]
-    joined, placed = set(), {}
-    for side in (-1, 1):
-        slots = [side * (ota_half + ZONE + (i + 0.5) * LEAD_PITCH) for i in range(INNER_LEADS)]
-        for left_net in sorted(tg_sd.tracks, key=lambda n: abs(tg_sd.tracks[n] - total_height / 2)):
-            net = left_net if side < 0 else mirror_net(left_net)
-            targets = [c for c in ota_channels if (c, net, 0) in reach or net in c.extra]
-            if not targets or (tg_sd, net, side) not in reach:
+    def trunks(self):
+        """Level-four trunks over the amplifier for its own nets that span channels."""
+        for net in sorted({n for c in self.ota_channels for n, _ in c.reach} - self.joined):
+            targets = [c for c in self.ota_channels if (net, 0) in c.reach]
+            if len(targets) < 2:
                 continue
+            ys = [c.tracks[net] for c in targets]
+            pins = [x for c in targets for x, _, n in c.pins if n == net]
+            home = round(sum(pins) / len(pins) / LEAD_PITCH) * LEAD_PITCH
+            for k in range(400):
+                x = home + (k + 1) // 2 * LEAD_PITCH * (1 if k % 2 else -1)
+                box = db.DBox(x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+                if abs(x) < self.ota_half and self.drawing.m4_free([box], net):
+                    break
+            self.drawing.m4(net, box.left, box.bottom, box.right, box.top)
             for channel in targets:
-                if (channel, net, 0) not in reach:
-                    extend(channel, net, 0, side * ota_half)
-            stubs = [(tg_sd, side, tg_sd.tracks[left_net], inner_end(tg_sd, net, side))]
-            stubs += [(c, 0, c.tracks[net], reach[(c, net, 0)][0 if side < 0 else 1]) for c in targets]
-            mirrored = [-placed[left_net]] if side > 0 and left_net in placed else []
-            placed[net if side < 0 else None] = lead(net, stubs, mirrored + slots)
-            joined.add(net)
+                self.drawing.via3(x, channel.tracks[net], net)
+                channel.extend(net, 0, x)
 
-    # AMPLIFIER TRUNKS
-    for net in sorted({n for c in ota_channels for n in c.tracks} - joined):
-        targets = [c for c in ota_channels if (c, net, 0) in reach]
-        if len(targets) < 2:
-            continue
-        ys = [c.tracks[net] for c in targets]
-        pins = [x for c in targets for x, _, n in c.pins if n == net]
-        home = round(sum(pins) / len(pins) / LEAD_PITCH) * LEAD_PITCH
-        for k in range(400):
-            x = home + (k + 1) // 2 * LEAD_PITCH * (1 if k % 2 else -1)
-            box = db.DBox(x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
-            if abs(x) < ota_half and drawing.m4_free([box], net):
-                break
-        drawing.m4(net, box.left, box.bottom, box.right, box.top)
-        for channel in targets:
-            drawing.via3(x, channel.tracks[net], net)
-            extend(channel, net, 0, x)
+    def mode_leads(self):
+        """mu and mub reach gates in both switch rows: join their two tracks outside the switches."""
+        channels = (self.tg_gate_n, self.tg_gate_p)
+        for net in sorted(set(self.tg_gate_n.tracks) & set(self.tg_gate_p.tracks)):
+            for side in (-1, 1):
+                slots = [side * (self.tg_end + ZONE + (i + 0.5) * LEAD_PITCH) for i in range(OUTER_LEADS)]
+                self.lead(net, [(c, 0, c.tracks[net], c.end(net, side)) for c in channels], slots)
 
-    # MODE LINES ON BOTH GATE CHANNELS, JOINED OUTSIDE THE SWITCHES
-    for net in sorted(set(tg_gate_n.tracks) & set(tg_gate_p.tracks)):
-        for side in (-1, 1):
-            xs = [side * (tg_end + ZONE + (i + 0.5) * LEAD_PITCH) for i in range(OUTER_LEADS)]
-            stubs = [(c, 0, c.tracks[net], reach[(c, net, 0)][0 if side < 0 else 1]) for c in (tg_gate_n, tg_gate_p)]
-            lead(net, stubs, xs)
+    # CAPACITORS
+    def draw_caps(self):
+        cap_inner = self.tg_end + 2 * ZONE + OUTER_LEADS * LEAD_PITCH
+        terminals = []  # side, net, exit x, exit y
+        y = self.height
+        for name, size, top_net, bottom_net in CAPS:
+            cell = self.cell[("cap", size, size, 1)]
+            box = cell.dbbox()
+            y -= CAP_GAP / 2
+            plate, strip = sorted(self.drawing.shapes(cell, M4), key=lambda b: b.left)
+            for side in (-1, 1):
+                trans = db.DTrans(db.DTrans.R0 if side < 0 else db.DTrans.M90,
+                                  db.DVector(side * (cap_inner + box.right), y - box.top))
+                self.drawing.place(cell, trans)
+                top, bottom = (top_net, bottom_net) if side < 0 else map(mirror_net, (top_net, bottom_net))
+                plate_world, strip_world = trans * plate, trans * strip
+                self.drawing.m4_wires += [(plate_world, top), (strip_world, bottom)]
+                # the top plate leaves upward, clear of the bottom plate's strip on the inner side
+                px = plate_world.right - 1 if side < 0 else plate_world.left + 1
+                gap_y = plate_world.top + CAP_GAP / 2 + 0.3
+                self.drawing.m4(top, px - 0.2, plate_world.top - 0.5, px + 0.2, gap_y + 0.2)
+                terminals += [(side, top, px, gap_y), (side, bottom, strip_world.center().x, strip_world.center().y)]
+            y -= box.height() + CAP_GAP / 2
 
-    # CAPACITORS AND OUTER LEADS
-    cap_inner = tg_end + ZONE + OUTER_LEADS * LEAD_PITCH + ZONE
-    terminals = []  # side, net, exit x, exit y
-    y = total_height
-    for name, size, top_net, bottom_net in CAPS:
-        cell = cell_of[("cap", size, size, 1)]
-        box = cell.dbbox()
-        y -= CAP_GAP / 2
-        plate, strip = sorted(drawing.shapes(cell, M4), key=lambda b: b.left)
-        for side in (-1, 1):
-            trans = db.DTrans(db.DTrans.R0 if side < 0 else db.DTrans.M90,
-                              db.DVector(side * (cap_inner + box.right), y - box.top))
-            drawing.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-            top, bottom = (top_net, bottom_net) if side < 0 else (mirror_net(top_net), mirror_net(bottom_net))
-            plate_world, strip_world = trans * plate, trans * strip
-            drawing.m4_wires += [(plate_world, top), (strip_world, bottom)]
-            # the top plate leaves upward, clear of the bottom plate's strip on the inner side
-            px = plate_world.right - 1 if side < 0 else plate_world.left + 1
-            gap_y = plate_world.top + CAP_GAP / 2 + 0.3
-            drawing.m4(top, px - 0.2, plate_world.top - 0.5, px + 0.2, gap_y + 0.2)
-            terminals.append((side, top, px, gap_y))
-            terminals.append((side, bottom, strip_world.center().x, strip_world.center().y))
-        y -= box.height() + CAP_GAP / 2
-    middle = (span["tg_sd"][0] + span["tg_sd"][1]) / 2
-    for side, net, ex, ey in sorted(terminals, key=lambda t: abs(t[3] - middle)):
-        xs = [side * (cap_inner - ZONE - (i + 0.5) * LEAD_PITCH) for i in range(OUTER_LEADS)]
-        low, high = reach[(tg_sd, net, side)]
-        lead(net, [(tg_sd, side, tg_sd.y(net, side), low if side < 0 else high)], xs, exit=(ex, ey))
+        middle = sum(self.span[self.tg_sd]) / 2
+        for side, net, ex, ey in sorted(terminals, key=lambda t: abs(t[3] - middle)):
+            slots = [side * (cap_inner - ZONE - (i + 0.5) * LEAD_PITCH) for i in range(OUTER_LEADS)]
+            stub = (self.tg_sd, side, self.tg_sd.y(net, side), self.tg_sd.end(net, side))
+            self.lead(net, [stub], slots, exit=(ex, ey))
 
-    # TRACK WIRES
-    for (channel, net, side), (x1, x2) in reach.items():
-        ty = channel.y(net, side)
-        x1, x2 = min(x1, (x1 + x2) / 2 - 0.5), max(x2, (x1 + x2) / 2 + 0.5)
-        drawing.box(M3, x1 - 0.3, ty - TRACK_WIDTH / 2, x2 + 0.3, ty + TRACK_WIDTH / 2)
+    # TRACKS AND PORTS
+    def draw_tracks(self):
+        for channel in self.channels:
+            for (net, side), (x1, x2) in channel.reach.items():
+                y = channel.y(net, side)
+                x1, x2 = min(x1, (x1 + x2) / 2 - 0.5), max(x2, (x1 + x2) / 2 + 0.5)
+                self.drawing.box(M3, x1 - 0.3, y - TRACK_WIDTH / 2, x2 + 0.3, y + TRACK_WIDTH / 2)
+        for port in PORTS:
+            channel, net, side = min(((c, n, s) for c in self.channels for n, s in c.reach if n == port),
+                                     key=lambda k: abs(k[0].reach[(k[1], k[2])][0]))
+            self.drawing.label(port, channel.reach[(net, side)][0], channel.y(net, side))
 
-    # PORT LABELS
-    for port in PORTS:
-        channel, net, side = min((k for k in reach if k[1] == port), key=lambda k: abs(reach[k][0]))
-        x1, _ = reach[(channel, net, side)]
-        drawing.top.shapes(drawing.layout.layer(*M3_LABEL)).insert(
-            db.DText(port, db.DTrans(x1, channel.y(net, side))))
-
-    drawing.layout.delete_cell(drawing.generated.cell_index())
-    return drawing
+    def build(self):
+        self.place_rows()
+        self.stack()
+        self.draw_rows()
+        self.draw_drops()
+        self.inner_leads()
+        self.trunks()
+        self.mode_leads()
+        self.draw_caps()
+        self.draw_tracks()
 
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/element.gds"
     folder = os.path.join(os.path.dirname(out) or ".", "lay")
     os.makedirs(folder, exist_ok=True)
-    drawing = build(folder)
-    drawing.layout.write(out)
-    box = drawing.top.dbbox()
-    print(f"element: {box.width():.1f} x {box.height():.1f} um, "
-          f"{sum(1 for _ in drawing.top.each_inst())} devices")
+    element = Element(folder)
+    element.build()
+    element.drawing.write(out)
+    box = element.drawing.top.dbbox()
+    print(f"element: {box.width():.1f} x {box.height():.1f} um, {element.drawing.top.child_instances()} devices")
 
 
 if __name__ == "__main__":
