@@ -204,11 +204,13 @@ class Channel:
         return low if (side < 0) != inward else high
 
     def assign(self, nets, bottom, top):
-        # the two nets of a pair take opposite sides of the channel, with the supplies outermost
+        # pairs nest around the supplies, so that both nets of a pair see the same neighbours
         supplies = sorted(nets & {"vdd", "vss"})
         low = sorted(n for n in nets if n < mirror_net(n) and mirror_net(n) in nets)
         high = [mirror_net(n) for n in reversed(low)]
-        order = supplies[:1] + low + sorted(nets - set(supplies + low + high)) + high + supplies[1:]
+        others = sorted(nets - set(supplies + low + high))
+        half = len(others) // 2
+        order = others[:half] + low + supplies + high + others[half:]
         first = (bottom + top) / 2 - (len(order) - 1) / 2 * TRACK_PITCH
         self.tracks = {net: first + i * TRACK_PITCH for i, net in enumerate(order)}
 
