@@ -235,6 +235,9 @@ class Element:
         variants = sorted({d[1:5] for d in devices}) + [("cap", c[1], c[1], 1) for c in CAPS]
         self.drawing = Drawing(generate(variants, folder))
         self.cell = dict(zip(variants, self.drawing.cells))
+        for (model, w, l, nf), cell in self.cell.items():
+            # the generators name their cells at random; these names stay the same from run to run
+            cell.name = f"element_{model}_w{w}_l{l}_nf{nf}".replace(".", "p")
 
         self.tg_gate_n, self.tg_sd, self.tg_gate_p = Channel(), Channel(split=True), Channel()
         self.ota_gate_n, self.ota_sd_n = Channel(), Channel()
