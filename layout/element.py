@@ -5,27 +5,28 @@ import sys
 
 import klayout.db as db
 
-# SWITCHES, LEFT HALF, FROM THE AMPLIFIER OUTWARD
-# name, a, b, en, enb, wn, wp, lvt. The right half is the mirror image.
+# SWITCHES, LEFT HALF, FROM THE CAPACITORS OUTWARD
+# name, a, b, en, enb, wn, wp, lvt. The right half is the mirror image. The switches of the held nodes
+# come first, so that those nodes stay short.
 SWITCHES = [
-    ("xro", "vocp", "vocn", "ro", "rob", 1, 1, True),  # unpaired, left only
-    ("xfpo", "fpm", "gn", "ro", "rob", 0.5, 0.5, False),
-    ("xfpc", "fpm", "gn", "mub", "mu", 0.5, 0.5, False),
-    ("xfpg", "fp", "fpm", "p1", "p1b", 0.5, 0.5, False),
-    ("xfpr", "fp", "vrefn", "p2", "p2b", 0.5, 0.5, False),
-    ("xfpu", "fp", "vrefn", "mu", "mub", 0.5, 0.5, False),
-    ("xcpx", "cp", "vocn", "cx", "cxb", 1, 1, True),
-    ("xcpd", "cp", "vocp", "cd", "cdb", 1, 1, True),
-    ("xcpv", "cp", "vcm", "cv", "cvb", 1, 1, True),
-    ("xbpl", "bp", "vrefn", "dlo", "dlob", 3, 6, False),
-    ("xbph", "bp", "vrefp", "dhi", "dhib", 3, 6, False),
-    ("xs3p", "tp", "busp", "s3", "s3b", 4, 4, False),
-    ("xs4p", "tp", "xp", "s45", "s45b", 8, 8, False),
-    ("xs5p", "calp", "xp", "s45", "s45b", 8, 8, False),
-    ("xs6p", "xp", "vrefn", "s6", "s6b", 1, 1, False),
-    ("xs7p", "xp", "sp", "s7", "s7b", 1, 1, False),
-    ("xshp", "hp", "sp", "p2", "p2b", 1, 1, False),
     ("xshup", "hp", "sp", "mu", "mub", 1, 1, False),
+    ("xshp", "hp", "sp", "p2", "p2b", 1, 1, False),
+    ("xs7p", "xp", "sp", "s7", "s7b", 1, 1, False),
+    ("xfpc", "fpm", "gn", "mub", "mu", 0.5, 0.5, False),
+    ("xfpo", "fpm", "gn", "ro", "rob", 0.5, 0.5, False),
+    ("xfpg", "fp", "fpm", "p1", "p1b", 0.5, 0.5, False),
+    ("xfpu", "fp", "vrefn", "mu", "mub", 0.5, 0.5, False),
+    ("xfpr", "fp", "vrefn", "p2", "p2b", 0.5, 0.5, False),
+    ("xcpd", "cp", "vocp", "cd", "cdb", 1, 1, True),
+    ("xro", "vocp", "vocn", "ro", "rob", 1, 1, True),  # UNPAIRED, on the left only
+    ("xcpx", "cp", "vocn", "cx", "cxb", 1, 1, True),
+    ("xcpv", "cp", "vcm", "cv", "cvb", 1, 1, True),
+    ("xs6p", "xp", "vrefn", "s6", "s6b", 1, 1, False),
+    ("xs5p", "calp", "xp", "s45", "s45b", 8, 8, False),
+    ("xs4p", "tp", "xp", "s45", "s45b", 8, 8, False),
+    ("xs3p", "tp", "busp", "s3", "s3b", 4, 4, False),
+    ("xbph", "bp", "vrefp", "dhi", "dhib", 3, 6, False),
+    ("xbpl", "bp", "vrefn", "dlo", "dlob", 3, 6, False),
 ]
 
 # OTA_CAL, LEFT HALF FROM THE AXIS OUTWARD, THEN THE BIAS DEVICES OF EACH SIDE
@@ -58,12 +59,12 @@ OTA_N_BIAS = (
      ("xmsr", NFET, 2.5, 1, 1, "repn", "vbn", "vss", "vss")],
 )
 
-# CAPACITORS, LEFT HALF, TOP TO BOTTOM
-# name, side (um), top plate, bottom plate
+# CAPACITORS, LEFT HALF
+# name, side (um), top plate, bottom plate, above the switch channel's passage or below it (outward)
 CAPS = [
-    ("xchp", 22.2, "hp", "vocp"),
-    ("xcop", 15.7, "sp", "gn"),
-    ("xcfp", 9.85, "vocp", "fp"),
+    ("xchp", 22.2, "hp", "vocp", True),
+    ("xcop", 15.7, "sp", "gn", False),
+    ("xcfp", 9.85, "vocp", "fp", False),
 ]
 
 PORTS = ("tp tn bp bn cp cn busp busn calp caln vrefp vrefn vcm ib p1 p1b p2 p2b s3 s3b s45 s45b s6 s6b "
@@ -72,6 +73,7 @@ MIRROR = dict(pair.split(":") for pair in (
     "tp:tn bp:bn cp:cn busp:busn calp:caln xp:xn sp:sn hp:hn vocp:vocn gp:gn fp:fn fpm:fnm "
     "dhi:dlo dhib:dlob foldp:foldn srcp:srcn").split())
 MIRROR.update({b: a for a, b in list(MIRROR.items())})
+UNPAIRED = "xro"
 PASS_THROUGH = ["vrefp", "vrefn"]  # no amplifier pin, but joined across the axis through its channel
 
 # PITCHES (um)
@@ -83,8 +85,9 @@ LEAD_PITCH = 0.8
 CHANNEL_MARGIN = 0.8
 ZONE = 1.5
 INNER_LEADS = 9
-OUTER_LEADS = 10
-CAP_GAP = 3.0
+CAP_LEADS = 8
+MODE_LEADS = 4
+CAP_GAP = 2.0
 
 # GDS LAYERS
 DIFF, TAP, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4, NWELL = (
@@ -203,14 +206,17 @@ class Channel:
         low, high = self.reach[(net, side if self.split else 0)]
         return low if (side < 0) != inward else high
 
-    def assign(self, nets, bottom, top):
-        # pairs nest around the supplies, so that both nets of a pair see the same neighbours
+    def assign(self, nets, bottom, top, core=frozenset()):
+        # pairs nest around the supplies, so that both nets of a pair see the same neighbours, and the
+        # core nets (those that pass between the capacitors) keep together in the middle
         supplies = sorted(nets & {"vdd", "vss"})
         low = sorted(n for n in nets if n < mirror_net(n) and mirror_net(n) in nets)
         high = [mirror_net(n) for n in reversed(low)]
-        others = sorted(nets - set(supplies + low + high))
-        half = len(others) // 2
-        order = others[:half] + low + supplies + high + others[half:]
+        others = sorted(nets - set(supplies + low + high), key=lambda n: (n in core, n))
+        inner = [n for n in others if n in core]
+        outer = [n for n in others if n not in core]
+        a, b = len(outer) // 2, len(inner) // 2
+        order = outer[:a] + inner[:b] + low + supplies + high + inner[b:] + outer[a:]
         first = (bottom + top) / 2 - (len(order) - 1) / 2 * TRACK_PITCH
         self.tracks = {net: first + i * TRACK_PITCH for i, net in enumerate(order)}
 
@@ -223,17 +229,27 @@ class Row:
         self.items = []  # x, device, mirrored
 
 
+def device_table():
+    dummy = ("dummy",) + PAIR_UNIT + ("vdd", "vdd", "vdd", "vdd")
+    a = ("xm2",) + PAIR_UNIT + ("tail", "gn", "foldp", "vdd")
+    b = ("xm1",) + PAIR_UNIT + ("tail", "gp", "foldn", "vdd")
+    pair = [dummy] + [a if side == "A" else b for side in PAIR_ORDER] + [dummy]
+    switches = [switch_devices(s) for s in SWITCHES]
+    devices = [d for s in switches for d in s] + pair + OTA_P + OTA_N
+    devices += [d for side in OTA_P_BIAS + OTA_N_BIAS for d in side]
+    variants = sorted({d[1:5] for d in devices}) + [("cap", c[1], c[1], 1) for c in CAPS]
+    return pair, switches, variants
+
+
+class NoRoom(RuntimeError):
+    pass
+
+
 class Element:
-    def __init__(self, folder):
-        dummy = ("dummy",) + PAIR_UNIT + ("vdd", "vdd", "vdd", "vdd")
-        a = ("xm2",) + PAIR_UNIT + ("tail", "gn", "foldp", "vdd")
-        b = ("xm1",) + PAIR_UNIT + ("tail", "gp", "foldn", "vdd")
-        self.pair = [dummy] + [a if side == "A" else b for side in PAIR_ORDER] + [dummy]
-        self.switches = [switch_devices(s) for s in SWITCHES]
-        devices = [d for s in self.switches for d in s] + self.pair + OTA_P + OTA_N
-        devices += [d for side in OTA_P_BIAS + OTA_N_BIAS for d in side]
-        variants = sorted({d[1:5] for d in devices}) + [("cap", c[1], c[1], 1) for c in CAPS]
-        self.drawing = Drawing(generate(variants, folder))
+    def __init__(self, devices_gds, shift):
+        self.pair, self.switches, variants = device_table()
+        self.shift = shift
+        self.drawing = Drawing(devices_gds)
         self.cell = dict(zip(variants, self.drawing.cells))
         for (model, w, l, nf), cell in self.cell.items():
             # the generators name their cells at random; these names stay the same from run to run
@@ -278,12 +294,14 @@ class Element:
         self.ota_half = max(self.place_sides(self.ota_p, OTA_P, OTA_P_BIAS, len(self.pair) / 2 * unit),
                             self.place_sides(self.ota_n, OTA_N, OTA_N_BIAS, DEVICE_GAP))
 
-        self.tg_start = x = self.ota_half + 2 * ZONE + INNER_LEADS * LEAD_PITCH
-        for index, (n, p) in enumerate(self.switches):
+        self.cap_start = self.ota_half + 2 * ZONE + INNER_LEADS * LEAD_PITCH
+        self.cap_end = self.cap_start + max(self.cell[("cap", c[1], c[1], 1)].dbbox().width() for c in CAPS)
+        self.tg_start = x = self.cap_end + 2 * ZONE + CAP_LEADS * LEAD_PITCH
+        for n, p in self.switches:
             pitch = max(self.size(n).width(), self.size(p).width(), 2.2) + DEVICE_GAP
             for row, device in ((self.tg_n, n), (self.tg_p, p)):
                 row.items.append((-(x + pitch / 2), device, False))
-                if index:
+                if not device[0].startswith(UNPAIRED):
                     row.items.append((x + pitch / 2, mirror_device(device), True))
             x += pitch
         self.tg_end = x
@@ -302,21 +320,30 @@ class Element:
     def stack(self):
         ota = [self.ota_gate_n, self.ota_n, self.ota_sd_n, self.ota_sd_p, self.ota_p, self.ota_gate_p]
         middle = [self.tg_p, self.tg_sd, self.tg_n]
-        # the switch rows hug their strip channel, which keeps the drops of the held nodes short;
-        # the height that the amplifier needs goes into the gate drops instead
-        slack = max(0, sum(map(self.extent, ota)) + 2 * ZONE - sum(map(self.extent, middle))) / 2
-        self.span = {}
-        y = 0
-        for part in [self.tg_gate_p, slack] + middle + [slack, self.tg_gate_n]:
-            self.span[part] = (y, y + self.extent(part))
-            y += self.extent(part)
-        self.height = y
-        y = self.span[self.tg_gate_p][1] + ZONE
-        for part in ota:
-            self.span[part] = (y, y + self.extent(part))
-            y += self.extent(part)
-        for channel in self.channels:
-            channel.assign(self.channel_nets(channel), *self.span[channel])
+        passing = self.channel_nets(self.tg_sd) & set().union(*map(self.channel_nets, self.ota_channels))
+        caps = {up: sum(self.cell[("cap", c[1], c[1], 1)].dbbox().height() + CAP_GAP for c in CAPS if c[4] == up)
+                for up in (False, True)}
+        # the switch rows hug their strip channel, which keeps the drops of the held nodes short; the
+        # height that the amplifier and the capacitors need goes into the gate drops instead
+        slack = [max(0, sum(map(self.extent, ota)) + 2 * ZONE - sum(map(self.extent, middle))) / 2] * 2
+        for _ in range(2):
+            self.span = {}
+            y = 0
+            for part in [self.tg_gate_p, slack[0]] + middle + [slack[1], self.tg_gate_n]:
+                self.span[part] = (y, y + self.extent(part))
+                y += self.extent(part)
+            self.height = y
+            y = (self.span[self.tg_gate_p][1] + self.span[self.tg_gate_n][0] - sum(map(self.extent, ota))) / 2
+            y += self.shift
+            for part in ota:
+                self.span[part] = (y, y + self.extent(part))
+                y += self.extent(part)
+            for channel in self.channels:
+                channel.assign(self.channel_nets(channel), *self.span[channel], passing)
+            passage = [self.tg_sd.tracks[n] for n in passing]
+            self.passage = (min(passage) - TRACK_WIDTH / 2, max(passage) + TRACK_WIDTH / 2)
+            slack[0] += max(0, self.span[self.tg_gate_p][1] + ZONE - self.passage[0] + caps[False])
+            slack[1] += max(0, self.passage[1] + caps[True] - self.span[self.tg_gate_n][0] + ZONE)
 
     # TRANSISTORS
     def draw_rows(self):
@@ -392,12 +419,12 @@ class Element:
                 channel.extend(net, -1 if x < 0 else 1, x)
 
     # LEADS
-    def lead(self, net, stubs, slots, exit=None):
-        """A vertical lead on level two at the first free slot, joining the tracks of stubs (channel,
-        side, y, x where the track ends now), which run in to it. A capacitor terminal at exit joins
-        on level four."""
+    def slot(self, net, stubs, slots, exit=None):
+        """The first free slot for a vertical lead on level two that joins the tracks of stubs (channel,
+        side, y, x where the track ends now), which run in to it, and a capacitor terminal or a track
+        end at exit, which joins on level four. The lead is booked, not drawn."""
         for x in slots:
-            boxes = [db.DBox(min(x, end) - 0.2, y - 0.2, max(x, end) + 0.2, y + 0.2) for _, _, y, end in stubs]
+            boxes = [db.DBox(min(x, end) - 0.3, y - 0.2, max(x, end) + 0.3, y + 0.2) for _, _, y, end in stubs]
             wires = []
             if exit:
                 boxes.append(db.DBox(x - 0.3, exit[1] - 0.225, x + 0.3, exit[1] + 0.225))
@@ -406,30 +433,57 @@ class Element:
                     and self.drawing.m4_free(wires, net)
                     and all(other == net or not box.enlarged(0.299, 0.299).overlaps(used)
                             for box in boxes for used, other in self.zone_m3)):
-                break
-        else:
-            raise RuntimeError(f"no room for a lead of {net}")
-        self.zone_m2.append(x)
-        self.zone_m3 += [(box, net) for box in boxes]
-        ys = [y for _, _, y, _ in stubs] + ([exit[1]] if exit else [])
-        self.drawing.box(M2, x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
-        for y in ys:
+                self.zone_m2.append(x)
+                self.zone_m3 += [(box, net) for box in boxes]
+                self.drawing.m4_wires += [(wire, net) for wire in wires]
+                return x
+        return None
+
+    def lead(self, net, stubs, slots, exit=None):
+        x = self.slot(net, stubs, slots, exit)
+        if x is None:
+            raise NoRoom(f"no room for a lead of {net}")
+        ys = sorted([y for _, _, y, _ in stubs] + ([exit[1]] if exit else []))
+        self.drawing.box(M2, x - 0.15, ys[0] - 0.2, x + 0.15, ys[-1] + 0.2)
+        for index, y in enumerate(ys):
+            if index and y - ys[index - 1] < 1:
+                # two tracks of the net at nearly one height: one via, and no gap between them
+                self.drawing.box(M3, x - 0.3, ys[index - 1], x + 0.3, y)
+                continue
             self.drawing.via2(x, y)
         for channel, side, _, _ in stubs:
             channel.extend(net, side, x)
-        for wire in wires:
-            self.drawing.m4(net, wire.left, wire.bottom, wire.right, wire.top)
+        if exit:
+            self.drawing.m4(net, exit[0], exit[1] - 0.2, x, exit[1] + 0.2)
             self.drawing.via3(x, exit[1], net)
             self.drawing.square(M3, x, exit[1], 0.6, 0.45)
         return x
 
+    def leads(self, jobs):
+        """Book a group of leads, each (net, stubs, slots, exit), and draw them. A lead that finds no
+        room goes first in the next attempt."""
+        booked = (list(self.zone_m2), list(self.zone_m3), list(self.drawing.m4_wires))
+        order = list(range(len(jobs)))
+        for _ in range(3 * len(jobs)):
+            xs = {}
+            for i in order:
+                xs[i] = self.slot(*jobs[i])
+                if xs[i] is None:
+                    break
+            self.zone_m2[:], self.zone_m3[:], self.drawing.m4_wires[:] = (list(b) for b in booked)
+            if None not in xs.values():
+                return {i: self.lead(*jobs[i][:2], [xs[i]], jobs[i][3]) for i in order}
+            order.remove(i)
+            order.insert(0, i)
+        raise NoRoom("no room for the leads")
+
     def inner_leads(self):
         """Join the switch channel to the amplifier's channels, between the two blocks."""
         self.joined, placed = set(), {}
-        middle = self.height / 2
         for side in (-1, 1):
             slots = [side * (self.ota_half + ZONE + (i + 0.5) * LEAD_PITCH) for i in range(INNER_LEADS)]
-            for left_net in sorted(self.tg_sd.tracks, key=lambda n: abs(self.tg_sd.tracks[n] - middle)):
+            jobs, names = [], []
+            for left_net in sorted(self.tg_sd.tracks):
                 net = left_net if side < 0 else mirror_net(left_net)
                 targets = [c for c in self.ota_channels if (net, 0) in c.reach or net in c.extra]
                 if not targets or (net, side) not in self.tg_sd.reach:
@@ -437,11 +491,18 @@ class Element:
                 for channel in targets:
                     if (net, 0) not in channel.reach:
                         channel.extend(net, 0, side * self.ota_half)
-                stubs = [(self.tg_sd, side, self.tg_sd.tracks[left_net], self.tg_sd.end(net, side, inward=True))]
-                stubs += [(c, 0, c.tracks[net], c.end(net, side)) for c in targets]
-                mirrored = [-placed[left_net]] if side > 0 and left_net in placed else []
-                placed[net if side < 0 else None] = self.lead(net, stubs, mirrored + slots)
+                # the switch track runs through the passage, then on level four over the amplifier's
+                # tracks, which reach out into the same zone at every height
+                ty, ex = self.tg_sd.tracks[left_net], side * (self.cap_start - ZONE / 2)
+                self.tg_sd.extend(net, side, ex)
+                self.drawing.via3(ex, ty, net)
+                stubs = [(c, 0, c.tracks[net], c.end(net, side)) for c in targets]
+                mirrored = [-placed[left_net]] if left_net in placed else []
+                jobs.append((net, stubs, mirrored + slots, (ex, ty)))
+                names.append(left_net)
                 self.joined.add(net)
+            for i, x in self.leads(jobs).items():
+                placed[names[i]] = x
 
     def trunks(self):
         """Level-four trunks over the amplifier for its own nets that span channels."""
@@ -463,41 +524,45 @@ class Element:
                 channel.extend(net, 0, x)
 
     def mode_leads(self):
-        """mu and mub reach gates in both switch rows: join their two tracks outside the switches."""
+        """mu and mub reach gates in both switch rows: join their two tracks beyond the switches."""
         channels = (self.tg_gate_n, self.tg_gate_p)
         for net in sorted(set(self.tg_gate_n.tracks) & set(self.tg_gate_p.tracks)):
             for side in (-1, 1):
-                slots = [side * (self.tg_end + ZONE + (i + 0.5) * LEAD_PITCH) for i in range(OUTER_LEADS)]
+                slots = [side * (self.tg_end + ZONE + (i + 0.5) * LEAD_PITCH) for i in range(MODE_LEADS)]
                 self.lead(net, [(c, 0, c.tracks[net], c.end(net, side)) for c in channels], slots)
 
     # CAPACITORS
     def draw_caps(self):
-        cap_inner = self.tg_end + 2 * ZONE + OUTER_LEADS * LEAD_PITCH
+        """The capacitors stand between the amplifier and the switches, on both sides of the passage that
+        the switch channel's core tracks take to the amplifier. Both plates leave towards the switches."""
         terminals = []  # side, net, exit x, exit y
-        y = self.height
-        for name, size, top_net, bottom_net in CAPS:
+        above, below = self.passage[1] + CAP_GAP, self.passage[0] - CAP_GAP
+        for name, size, top_net, bottom_net, up in CAPS:
             cell = self.cell[("cap", size, size, 1)]
             box = cell.dbbox()
-            y -= CAP_GAP / 2
+            y = above - box.bottom if up else below - box.top
+            if up:
+                above += box.height() + CAP_GAP
+            else:
+                below -= box.height() + CAP_GAP
             plate, strip = sorted(self.drawing.shapes(cell, M4), key=lambda b: b.left)
             for side in (-1, 1):
-                trans = db.DTrans(db.DTrans.R0 if side < 0 else db.DTrans.M90,
-                                  db.DVector(side * (cap_inner + box.right), y - box.top))
+                trans = db.DTrans(db.DTrans.M90 if side < 0 else db.DTrans.R0,
+                                  db.DVector(side * (self.cap_end - box.right), y))
                 self.drawing.place(cell, trans)
                 top, bottom = (top_net, bottom_net) if side < 0 else map(mirror_net, (top_net, bottom_net))
                 plate_world, strip_world = trans * plate, trans * strip
                 self.drawing.m4_wires += [(plate_world, top), (strip_world, bottom)]
-                # the top plate leaves upward, clear of the bottom plate's strip on the inner side
-                px = plate_world.right - 1 if side < 0 else plate_world.left + 1
+                # the top plate leaves upward, clear of the bottom plate's strip on the outer side
+                px = plate_world.left + 1 if side < 0 else plate_world.right - 1
                 gap_y = plate_world.top + CAP_GAP / 2 + 0.3
                 self.drawing.m4(top, px - 0.2, plate_world.top - 0.5, px + 0.2, gap_y + 0.2)
                 terminals += [(side, top, px, gap_y), (side, bottom, strip_world.center().x, strip_world.center().y)]
-            y -= box.height() + CAP_GAP / 2
 
-        middle = sum(self.span[self.tg_sd]) / 2
+        middle = sum(self.passage) / 2
         for side, net, ex, ey in sorted(terminals, key=lambda t: abs(t[3] - middle)):
-            slots = [side * (cap_inner - ZONE - (i + 0.5) * LEAD_PITCH) for i in range(OUTER_LEADS)]
-            stub = (self.tg_sd, side, self.tg_sd.y(net, side), self.tg_sd.end(net, side))
+            slots = [side * (self.cap_end + ZONE + (i + 0.5) * LEAD_PITCH) for i in range(CAP_LEADS)]
+            stub = (self.tg_sd, side, self.tg_sd.y(net, side), self.tg_sd.end(net, side, inward=True))
             self.lead(net, [stub], slots, exit=(ex, ey))
 
     # TRACKS AND PORTS
@@ -528,11 +593,22 @@ def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/element.gds"
     folder = os.path.join(os.path.dirname(out) or ".", "lay")
     os.makedirs(folder, exist_ok=True)
-    element = Element(folder)
-    element.build()
+    devices_gds = generate(device_table()[2], folder)
+    # the leads between the blocks can block each other where a switch track and an amplifier track
+    # sit at one height; moving the amplifier up by a quarter track at a time clears that
+    for step in range(8):
+        element = Element(devices_gds, step * TRACK_PITCH / 4)
+        try:
+            element.build()
+            break
+        except NoRoom:
+            continue
+    else:
+        raise NoRoom("no amplifier height leaves room for the leads")
     element.drawing.write(out)
     box = element.drawing.top.dbbox()
-    print(f"element: {box.width():.1f} x {box.height():.1f} um, {element.drawing.top.child_instances()} devices")
+    print(f"element: {box.width():.1f} x {box.height():.1f} um, {element.drawing.top.child_instances()} devices, "
+          f"amplifier {element.shift:.1f} um up")
 
 
 if __name__ == "__main__":
