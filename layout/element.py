@@ -296,7 +296,7 @@ class Element:
 
         self.cap_start = self.ota_half + 2 * ZONE + INNER_LEADS * LEAD_PITCH
         self.cap_end = self.cap_start + max(self.cell[("cap", c[1], c[1], 1)].dbbox().width() for c in CAPS)
-        self.tg_start = x = self.cap_end + 2 * ZONE + CAP_LEADS * LEAD_PITCH
+        x = self.cap_end + 2 * ZONE + CAP_LEADS * LEAD_PITCH
         for n, p in self.switches:
             pitch = max(self.size(n).width(), self.size(p).width(), 2.2) + DEVICE_GAP
             for row, device in ((self.tg_n, n), (self.tg_p, p)):
