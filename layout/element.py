@@ -479,34 +479,36 @@ class Element:
 
     def inner_leads(self):
         """Join the switch channel to the amplifier's channels, between the two blocks."""
-        self.joined, placed = set(), {}
+        placed = {}
         for side in (-1, 1):
             slots = [side * (self.ota_half + ZONE + (i + 0.5) * LEAD_PITCH) for i in range(INNER_LEADS)]
             jobs, names = [], []
             for left_net in sorted(self.tg_sd.tracks):
                 net = left_net if side < 0 else mirror_net(left_net)
-                targets = [c for c in self.ota_channels if (net, 0) in c.reach or net in c.extra]
-                if not targets or (net, side) not in self.tg_sd.reach:
+                channels = [c for c in self.ota_channels if (net, 0) in c.reach or net in c.extra]
+                if not channels or (net, side) not in self.tg_sd.reach:
                     continue
-                for channel in targets:
-                    if (net, 0) not in channel.reach:
-                        channel.extend(net, 0, side * self.ota_half)
+                # one amplifier channel is enough, the nearest with a pin on this side: the trunks
+                # join the others
+                ty, ex = self.tg_sd.tracks[left_net], side * (self.cap_start - ZONE / 2)
+                near = [c for c in channels if any(n == net and x * side > 0 for x, _, n in c.pins)] or channels
+                target = min(near, key=lambda c: abs(c.tracks[net] - ty))
+                if (net, 0) not in target.reach:
+                    target.extend(net, 0, side * self.ota_half)
                 # the switch track runs through the passage, then on level four over the amplifier's
                 # tracks, which reach out into the same zone at every height
-                ty, ex = self.tg_sd.tracks[left_net], side * (self.cap_start - ZONE / 2)
                 self.tg_sd.extend(net, side, ex)
                 self.drawing.via3(ex, ty, net)
-                stubs = [(c, 0, c.tracks[net], c.end(net, side)) for c in targets]
+                stubs = [(target, 0, target.tracks[net], target.end(net, side))]
                 mirrored = [-placed[left_net]] if left_net in placed else []
                 jobs.append((net, stubs, mirrored + slots, (ex, ty)))
                 names.append(left_net)
-                self.joined.add(net)
             for i, x in self.leads(jobs).items():
                 placed[names[i]] = x
 
     def trunks(self):
         """Level-four trunks over the amplifier for its own nets that span channels."""
-        for net in sorted({n for c in self.ota_channels for n, _ in c.reach} - self.joined):
+        for net in sorted({n for c in self.ota_channels for n, _ in c.reach}):
             targets = [c for c in self.ota_channels if (net, 0) in c.reach]
             if len(targets) < 2:
                 continue
