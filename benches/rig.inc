@@ -28,6 +28,9 @@ cwbusn busn 0 50f
 .subckt slice cal d rstb p1 p1b p2 p2b busp busn calp caln vrefp vrefn vcm ib vdd vss err=0
 xctl cal d rstb p1 p1b p2 p2b s3 s3b s45 s45b s6 s6b s7 s7b dhi dhib dlo dlob cv cvb cd cdb cx cxb ro rob mu mub vdd vss element_ctl
 xcap tp tn bp bn cp cn element_caps err={err}
+* top-plate wires to element_caps run outside the drawn element, 8 fF each
+cwtp tp vss 8f
+cwtn tn vss 8f
 xel tp tn bp bn cp cn busp busn calp caln vrefp vrefn vcm ib p1 p1b p2 p2b
 + s3 s3b s45 s45b s6 s6b s7 s7b dhi dhib dlo dlob cv cvb cd cdb cx cxb ro rob mu mub vdd vss element
 .ends slice

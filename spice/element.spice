@@ -93,12 +93,4 @@ xro vocp vocn ro rob vdd vss element_tgl wn=1 wp=1
 
 xota gp gn vocp vocn vocp vocn vcm ib vdd vss otacal
 
-* WIRE ESTIMATES
-cwtp tp vss 8f
-cwtn tn vss 8f
-cwxp xp vss 5f
-cwxn xn vss 5f
-cwvp vocp vss 10f
-cwvn vocn vss 10f
-
 .ends element
