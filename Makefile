@@ -7,7 +7,7 @@ MISMATCH := $(addprefix benches/stim/,mismatch_hold.inc mismatch_ripple.inc)
 
 .PHONY: all sim test signoff pytest pending gmid convergence layout clean
 
-all: build/sequencer.vvp $(STIMULUS) $(MISMATCH)
+all: build/sequencer.vvp $(STIMULUS) $(MISMATCH) build/element.gds
 
 include mk/sequencer.mk
 
