@@ -14,7 +14,7 @@ include mk/sequencer.mk
 $(STIMULUS) &: tools/stimulus.py
 	python3 tools/stimulus.py benches/stim
 
-$(MISMATCH) &: tools/mismatch.py
+$(MISMATCH) &: tools/mismatch.py spice/element.spice spice/otacal.spice spice/calref.spice spice/sumamp.spice
 	python3 tools/mismatch.py benches/stim
 
 # MAIN JOB

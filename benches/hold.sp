@@ -7,7 +7,9 @@ Logeven hold: V_OC drift from the last calibration cycle through 51.2 us of use
 .param T={period_ns*1n}
 .include rig.inc
 .include stim/hold.inc
-* paired switches and input pairs 3 sigma apart, the p half leakier (tools/mismatch.py)
+* paired switches and input pairs 3 sigma apart (tools/mismatch.py); leak_side 1 makes the p half
+* leakier and -1 the n half
+.param leak_side=1
 .include stim/mismatch_hold.inc
 xe0 cal0 d0 rstb p1 p1b p2 p2b busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err=0.01
 * bias lines of the absent elements

@@ -1,0 +1,121 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import mismatch  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+RULES = [mismatch.Rule("outp", "outn"), mismatch.Rule("inp", "inn", "gate")]
+
+
+def case_pairs(name, rules=RULES):
+    devices = mismatch.read_cell("pair", [CASES / name])
+    return devices, mismatch.pairs(devices, rules, "pair")
+
+
+def shifts(lines):
+    """delvto shift and mulu0 of each device path, at leak_side = 1"""
+    found = {}
+    for line in lines:
+        match = re.fullmatch(r"alter @m\.x\.(\S+)\.msky130_fd_pr__\w+\[(\w+)\]=\{(.*)\*leak_side\}", line)
+        path, parameter, value = match.groups()
+        value = re.sub(r"^@\S+\[delvto\]", "", value)
+        found.setdefault(path, {})[parameter] = float(eval(value))
+    return found
+
+
+# READING
+def test_sizes_come_from_the_instance_parameters():
+    devices, _ = case_pairs("mismatch_pair.spice")
+    sizes = {device.path: (device.model, device.w, device.l, device.nf) for device in devices}
+    assert sizes["xsp.xn"] == ("sky130_fd_pr__nfet_01v8", 2, 0.15, 1)
+    assert sizes["xsn.xp"] == ("sky130_fd_pr__pfet_01v8", 4, 0.15, 1)
+    assert sizes["xm2"] == ("sky130_fd_pr__pfet_01v8_lvt", 10, 0.5, 2)
+
+
+def test_nets_are_seen_from_the_cell():
+    devices, _ = case_pairs("mismatch_pair.spice")
+    switch = next(device for device in devices if device.path == "xsn.xn")
+    assert (switch.drain, switch.gate, switch.source, switch.bulk) == ("outn", "en", "ref", "vss")
+
+
+# PAIRING
+def test_known_pairs():
+    _, found = case_pairs("mismatch_pair.spice")
+    assert {(p.path, n.path) for p, n in found} == {("xsp.xn", "xsn.xn"), ("xsp.xp", "xsn.xp"), ("xm1", "xm2")}
+
+
+def test_unequal_fingers_do_not_pair():
+    with pytest.raises(mismatch.NetlistError, match="0 devices mirror xm1"):
+        case_pairs("mismatch_unpaired.spice", [mismatch.Rule("inp", "inn", "gate")])
+
+
+def test_rule_on_an_absent_net_fails():
+    with pytest.raises(mismatch.NetlistError, match="no device"):
+        case_pairs("mismatch_pair.spice", [mismatch.Rule("busp", "busn")])
+
+
+# ERRORS
+def test_known_three_sigma_numbers():
+    _, found = case_pairs("mismatch_pair.spice")
+    values = shifts(mismatch.alter_lines("x.", found, "*leak_side"))
+    # 3 sqrt(2)/2 sigma per side, from the kit's slopes over sqrt(W L), worked by hand
+    expected = {
+        "xsp.xn": (-0.01300, 1.01333), "xsn.xn": (0.01300, 0.98667),
+        "xsp.xp": (0.01604, 1.01217), "xsn.xp": (-0.01604, 0.98783),
+        "xm1": (0.01318, 1.00350), "xm2": (-0.01318, 0.99650),
+    }
+    for path, (delvto, mulu0) in expected.items():
+        assert values[path]["delvto"] == pytest.approx(delvto, rel=0.01), path
+        assert values[path]["mulu0"] == pytest.approx(mulu0, rel=1e-4), path
+
+
+def test_error_is_added_to_the_kit_shift():
+    _, found = case_pairs("mismatch_pair.spice")
+    line = mismatch.alter_lines("x.", found[:1])[0]
+    assert line == ("alter @m.x.xsp.xn.msky130_fd_pr__nfet_01v8[delvto]="
+                    "{@m.x.xsp.xn.msky130_fd_pr__nfet_01v8[delvto]-0.01300}")
+
+
+# FAILURES
+def test_missing_netlist_fails():
+    with pytest.raises(mismatch.NetlistError, match="can't read"):
+        mismatch.read_cell("pair", [CASES / "no_such_netlist.spice"])
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(mismatch.NetlistError, match="has no .ends"):
+        mismatch.read_cell("pair", [CASES / "mismatch_garbled.spice"])
+
+
+def test_unfinished_expression_fails(tmp_path):
+    netlist = tmp_path / "closed.spice"
+    netlist.write_text((CASES / "mismatch_garbled.spice").read_text() + ".ends pair\n")
+    with pytest.raises(mismatch.NetlistError, match="can't read the expression"):
+        mismatch.read_cell("pair", [netlist])
+
+
+def test_missing_cell_fails(tmp_path):
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(".subckt pair a b\nxu a b other_cell\n.ends pair\n")
+    with pytest.raises(mismatch.NetlistError, match="no netlist defines"):
+        mismatch.read_cell("pair", [netlist])
+
+
+def test_main_writes_nothing_for_a_missing_netlist(tmp_path):
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.main(tmp_path / "out", tmp_path / "no_spice")
+    assert not (tmp_path / "out" / "mismatch_hold.inc").exists()
+
+
+# PROJECT NETLISTS
+@pytest.mark.parametrize("cell", sorted(mismatch.CELLS))
+def test_project_pairs_match_in_size(cell):
+    found = mismatch.cell_pairs(cell)
+    assert found
+    for p_device, n_device in found:
+        assert (p_device.model, p_device.w, p_device.l, p_device.nf) == \
+            (n_device.model, n_device.w, n_device.l, n_device.nf)
