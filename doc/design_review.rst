@@ -121,3 +121,98 @@ Cases from the second reading
      - ``stab_cal`` and ``stab_sum`` measure the charge-transfer and the hold connection (and
        ``stab_cal`` also phase 1) and print the lower margin.
      - ``stab_cal``, ``stab_sum``
+
+Findings on the first cut
+-------------------------
+
+Cases run on the landed first cut and cases read from the changed plan. "Open" items stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The residual grew with the correction: 0.0142% of Q_u at tt, 0.0338% at ss, 1.71 V and 105 C.
+       The C_CAL plate kick on V_OC was settled in the integrating connection, and its unsettled part
+       was cleared with the top plates.
+     - serious
+     - S7 opens for the first 4 to 5 ns of every calibration phase 2 (clock p7), so the kick settles in
+       the hold connection and the integrator receives only the remaining error
+       (``doc/notes/element-c_cal-kick-in-hold.md``).
+     - ``element_cal`` at every corner, row residual_slow_hot, residual_40mhz (stretch)
+   * - R13
+     - Residual spread over mismatch of about 0.012% of Q_u (one sigma), a third of the seeds above
+       0.03%.
+     - serious
+     - Open. The fixed pair runs of the remaining switch groups are not run yet.
+     - residual_mc
+   * - R14
+     - Margins that extraction will eat (hold 1.906 mV at ff_hot, stability_cal 62.5 deg at ss_cold).
+     - serious
+     - ``element_cal`` prints V_OC's phase-2 kick and its settling time within 1 mV (row settle); the
+       hold bench runs both signs of the pair errors (row hold_n_leaky). The hold and stability
+       margins are open.
+     - rows settle and hold_n_leaky
+   * - R15
+     - CI took 68 minutes at landing.
+     - serious
+     - Open. The step settings were measured (``doc/notes/simulation-cost.md``); the cost per cycle is
+       not yet at 0.4 of the first cut's.
+     - CI time printed by ``.ci/run``
+   * - R16
+     - ``tools/mismatch.py`` kept its own copy of device sizes.
+     - moderate
+     - Sizes are read from the netlists and pairs are found by their nets.
+     - ``hold``, ``ripple``, ``tests/test_mismatch.py``
+   * - R17
+     - The summing amplifier's 1000 um input devices were single fingers.
+     - moderate
+     - Every sumamp device wider than 20 um is fingered with shared inner diffusions.
+     - ``stab_sum``, ``dac``
+   * - R18
+     - Counted in full the parts still to come put CI at 64 to 67 minutes.
+     - serious
+     - Open, with R15.
+     - CI time printed by ``.ci/run``
+   * - R19
+     - A late S6 or S7 against S4 and S5 is common mode in this cell and would not be caught.
+     - serious
+     - Open. The planted fault will be the use mode following S3 at once, aimed at a short exit bench.
+     - pending fault_switch_order
+   * - R22
+     - Extraction renumbers devices, so alter lines on schematic names void hold and ripple.
+     - serious
+     - Open. Pairs are already found by nets; reading the extracted netlist is the next step.
+     - pending element_mismatch
+   * - R23
+     - ``stab_cal`` builds the element's networks from its files and could lose them with the layout key.
+     - moderate
+     - Run once with the layout key: signoff keeps ``otacal`` and the gates as schematic subcircuits, and
+       the figures are unchanged (85.00 and 92.85 deg at tt).
+     - ``stab_cal``
+   * - R24
+     - The simulator settings were checked only at tt.
+     - moderate
+     - The reltol 1e-4 check is run at tt and at ss, 1.71 V and 105 C.
+     - ``doc/notes/simulation-cost.md``
+   * - R25
+     - The element's port wire estimates would leave with the drawing.
+     - moderate
+     - The top-plate estimates sit in ``dac_core`` and the rig's slice; the inner ones come from the
+       extraction.
+     - every bench
+   * - X1
+     - stab_sum at ff, 1.89 V and -40 C: 32.7 dB of gain and no unity-gain crossing in phase 1, and
+       pm_deg = 1 from an unfilled slot.
+     - serious
+     - The summing amplifier had a second stable state (boost pull faster than its push near
+       threshold, a model-bin step). Each pull device is three fingers of its mirror input's width, and
+       both stability benches end with an error when a loop has no crossing
+       (``doc/notes/sumamp-boost-latch.md``).
+     - ``stab_sum``, ``stab_cal``
