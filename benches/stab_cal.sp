@@ -229,25 +229,28 @@ let ph_p1 = 180/pi*cph(t_p1)
 let ph_ctr = 180/pi*cph(c_tr)
 let ph_chd = 180/pi*cph(c_hd)
 let ph_cp1 = 180/pi*cph(c_p1)
-meas ac ugf_tr when db_tr=0 fall=1
-meas ac ugf_hd when db_hd=0 fall=1
-meas ac ugf_p1 when db_p1=0 fall=1
-meas ac ugf_ctr when db_ctr=0 fall=1
-meas ac ugf_chd when db_chd=0 fall=1
-meas ac ugf_cp1 when db_cp1=0 fall=1
-meas ac phu_tr find ph_tr at=ugf_tr
-meas ac phu_hd find ph_hd at=ugf_hd
-meas ac phu_p1 find ph_p1 at=ugf_p1
-meas ac phu_ctr find ph_ctr at=ugf_ctr
-meas ac phu_chd find ph_chd at=ugf_chd
-meas ac phu_cp1 find ph_cp1 at=ugf_cp1
+* A failed meas leaves the value set before it, so every crossing is preset to -1 and a loop
+* without one is reported by name instead of with a number. The run then ends with exit status 1.
+set failed = ( )
+foreach loop tr hd p1 ctr chd cp1
+  let ugf_{$loop} = -1
+  let phu_{$loop} = 1e9
+  meas ac ugf_{$loop} when db_{$loop}=0 fall=1
+  meas ac phu_{$loop} find ph_{$loop} at=ugf_{$loop}
+  let found = ugf_{$loop}
+  let phase = phu_{$loop}
+  if found > 0 & abs(phase) < 1e6
+    let pm_{$loop} = 180 + phu_{$loop}
+  else
+    set failed = ( $failed $loop )
+    echo error: the loop $loop has no unity-gain crossing
+  end
+end
 meas ac loop_gain_db find db_tr at=1k
-let pm_tr = 180 + phu_tr
-let pm_hd = 180 + phu_hd
-let pm_p1 = 180 + phu_p1
-let pm_ctr = 180 + phu_ctr
-let pm_chd = 180 + phu_chd
-let pm_cp1 = 180 + phu_cp1
+if $#failed > 0
+  echo error: not measured: $failed
+  quit 1
+end
 print pm_tr pm_hd pm_p1 pm_ctr pm_chd pm_cp1
 let ugf_tr_mhz = ugf_tr/1e6
 let ugf_hd_mhz = ugf_hd/1e6

@@ -119,12 +119,19 @@ let h = abs(@m.xdut.xm7p.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xdut.xm7p.msky130
 echo "headroom_source = $&h"
 
 * LOOP GAIN, PHASE 2 (CONN 1) AND PHASE 1 (CONN 0)
+* A failed meas leaves the value set before it, so each crossing is preset to -1 and a connection
+* without one is reported by name instead of with a number. The run then ends with exit status 1.
+set failed = ( )
 set pmlist = ( )
 set cmlist = ( )
 set gainlist = ( )
 foreach conn 1 0
   alter vph2 dc = $conn
   op
+  let h = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo "headroom_input_conn{$conn} = $&h"
+  let h = abs(@m.xdut.xm1c.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xdut.xm1c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo "headroom_input_cascode_conn{$conn} = $&h"
 
   * differential, voltage injection
   alter vtp acmag = 1
@@ -150,16 +157,23 @@ foreach conn 1 0
   let t = ({$pv}.tv*ti-1)/({$pv}.tv+ti+2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  let fu = -1
+  let phu = 1e9
   meas ac fu when tdb=0 fall=1
   meas ac phu find tph when tdb=0 fall=1
-  let pm = 180+phu
-  let fmhz = fu/1e6
-  set pmlist = ( $pmlist $&pm )
-  echo "ugf_conn{$conn}_mhz = $&fmhz"
-  if $conn = 1
-    set ugfv = $&fmhz
+  if fu > 0 & abs(phu) < 1e6
+    let pm = 180+phu
+    let fmhz = fu/1e6
+    set pmlist = ( $pmlist $&pm )
+    echo "ugf_conn{$conn}_mhz = $&fmhz"
+    if $conn = 1
+      set ugfv = $&fmhz
+    end
+    echo "pm_conn{$conn}_deg = $&pm"
+  else
+    set failed = ( $failed pm_conn{$conn} )
+    echo "error: the differential loop of connection $conn has no unity-gain crossing"
   end
-  echo "pm_conn{$conn}_deg = $&pm"
   alter itp acmag = 0
   alter itn acmag = 0
   alter itn acphase = 0
@@ -183,11 +197,18 @@ foreach conn 1 0
   let t = ({$pv}.tv*ti-1)/({$pv}.tv+ti+2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  let fuc = -1
+  let phuc = 1e9
   meas ac fuc when tdb=0 fall=1
   meas ac phuc find tph when tdb=0 fall=1
-  let pmc = 180+phuc
-  set cmlist = ( $cmlist $&pmc )
-  echo "cm_pm_conn{$conn}_deg = $&pmc"
+  if fuc > 0 & abs(phuc) < 1e6
+    let pmc = 180+phuc
+    set cmlist = ( $cmlist $&pmc )
+    echo "cm_pm_conn{$conn}_deg = $&pmc"
+  else
+    set failed = ( $failed cm_pm_conn{$conn} )
+    echo "error: the common-mode loop of connection $conn has no unity-gain crossing"
+  end
   alter itp acmag = 0
   alter itn acmag = 0
 end
@@ -217,34 +238,51 @@ foreach edge 0.7 -0.7
   set gainlist = ( $gainlist $&g )
   set swlist = ( $swlist $&g )
 end
-let hv = vector(4)
+
+* SUMMARY, LOWER OF THE CONNECTIONS
+* vector(N) starts as 0, 1, ..., N-1, so every slot is set to a sentinel first and a figure with a
+* sentinel left in it is not printed.
+let nop = -1e9
+let hv = vector(4)*0+nop
 let k = 0
 foreach x $hnlist
   let hv[k] = $x
   let k = k+1
 end
-let h = vecmin(hv)
-echo "headroom_ncasc_swing = $&h"
+if vecmin(hv) > nop
+  let h = vecmin(hv)
+  echo "headroom_ncasc_swing = $&h"
+else
+  set failed = ( $failed headroom_ncasc_swing )
+end
+let hv = vector(4)*0+nop
 let k = 0
 foreach x $hplist
   let hv[k] = $x
   let k = k+1
 end
-let h = vecmin(hv)
-echo "headroom_pcasc_swing = $&h"
-let sw = vector(2)
+if vecmin(hv) > nop
+  let h = vecmin(hv)
+  echo "headroom_pcasc_swing = $&h"
+else
+  set failed = ( $failed headroom_pcasc_swing )
+end
+let sw = vector(2)*0+nop
 let k = 0
 foreach x $swlist
   let sw[k] = $x
   let k = k+1
 end
-let g = vecmin(sw)
-echo "dc_gain_swing_db = $&g"
+if vecmin(sw) > nop
+  let g = vecmin(sw)
+  echo "dc_gain_swing_db = $&g"
+else
+  set failed = ( $failed dc_gain_swing_db )
+end
 
-* SUMMARY, LOWER OF THE CONNECTIONS
-let pmv = vector(2)
-let cmv = vector(2)
-let gv = vector(4)
+let pmv = vector(2)*0+nop
+let cmv = vector(2)*0+nop
+let gv = vector(4)*0+nop
 let k = 0
 foreach x $pmlist
   let pmv[k] = $x
@@ -260,14 +298,31 @@ foreach x $gainlist
   let gv[k] = $x
   let k = k+1
 end
-let r = vecmin(pmv)
-echo "pm_deg = $&r"
-let r = vecmin(cmv)
-echo "cm_pm_deg = $&r"
-let r = vecmin(gv)
-echo "dc_gain_db = $&r"
-echo "ugf_mhz = $ugfv"
-let tau = 1e3/(2*pi*$ugfv)
-echo "tau_ns = $&tau"
+if vecmin(pmv) > nop
+  let r = vecmin(pmv)
+  echo "pm_deg = $&r"
+  let tau = 1e3/(2*pi*$ugfv)
+  echo "ugf_mhz = $ugfv"
+  echo "tau_ns = $&tau"
+else
+  set failed = ( $failed pm_deg ugf_mhz tau_ns )
+end
+if vecmin(cmv) > nop
+  let r = vecmin(cmv)
+  echo "cm_pm_deg = $&r"
+else
+  set failed = ( $failed cm_pm_deg )
+end
+if vecmin(gv) > nop
+  let r = vecmin(gv)
+  echo "dc_gain_db = $&r"
+else
+  set failed = ( $failed dc_gain_db )
+end
+
+if $#failed > 0
+  echo error: not measured: $failed
+  quit 1
+end
 .endc
 .end
