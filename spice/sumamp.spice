@@ -42,6 +42,9 @@ xm7n topn ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad={64*0.29} as={64*0.29} 
 * A fold node climbs toward the tail only while the pair is overdriven and sits near 0.25 V otherwise, so it
 * keys the boost from the differential error alone. The pull is taken from the push mirror at 0.75 of the
 * push, because a pull that can outrun the push latches both folds high with the outputs near 0.2 V.
+* Each pull device is three fingers of its 5 um mirror input. A single 15 um device falls in another model
+* bin with a threshold 90 mV lower, and at ff, 1.89 V and -40 C its pull reached 1.09 of the push and held
+* the latch.
 xmlp npp foldp nlp vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad={45*0.29} as={45*0.29} pd={2*(45+0.29)} ps={2*(45+0.29)} nf=1 $ feed, off at the idle fold level
 xmllp nlp vbnc vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad={9*0.29} as={9*0.29} pd={2*(9+0.29)} ps={2*(9+0.29)} nf=1 $ caps the feed near 0.6 mA
 xmqp npp npp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} nf=1 $ push mirror input
@@ -50,7 +53,7 @@ xmop drvp npp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 ad={40*0.29} as={40*0.
 xmup nkp npp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} nf=1 $ 0.5 x the mirror input, pull at 0.75 of the push
 xmvp nkp nkp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)} nf=1 $ pull mirror input
 xrnp nkp vss vss sky130_fd_pr__res_high_po w=0.35 l=21 $ 19 kohm holds the pull off at idle
-xmkp drvn nkp vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} nf=1 $ pull on the other output, 3 x its mirror input
+xmkp drvn nkp vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad={2*5*0.29} as={2*5*0.29} pd={2*2*(5+0.29)} ps={2*2*(5+0.29)} nf=3 $ pull on the other output, 3 fingers of the mirror input
 xmln npn foldn nln vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad={45*0.29} as={45*0.29} pd={2*(45+0.29)} ps={2*(45+0.29)} nf=1 $ feed, off at the idle fold level
 xmlln nln vbnc vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad={9*0.29} as={9*0.29} pd={2*(9+0.29)} ps={2*(9+0.29)} nf=1 $ caps the feed near 0.6 mA
 xmqn npn npn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} nf=1 $ push mirror input
@@ -59,7 +62,7 @@ xmon drvn npn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 ad={40*0.29} as={40*0.
 xmun nkn npn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} nf=1 $ 0.5 x the mirror input, pull at 0.75 of the push
 xmvn nkn nkn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)} nf=1 $ pull mirror input
 xrnn nkn vss vss sky130_fd_pr__res_high_po w=0.35 l=21 $ 19 kohm holds the pull off at idle
-xmkn drvp nkn vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} nf=1 $ pull on the other output, 3 x its mirror input
+xmkn drvp nkn vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad={2*5*0.29} as={2*5*0.29} pd={2*2*(5+0.29)} ps={2*2*(5+0.29)} nf=3 $ pull on the other output, 3 fingers of the mirror input
 
 * WIRES
 rwp drvp outp 10 $ wire estimate, OTA to C_INT and the output run
