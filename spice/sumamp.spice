@@ -20,23 +20,23 @@ xmr5 nrs vcr vss vss sky130_fd_pr__nfet_01v8 w=5.7 l=0.5 ad={5.7*0.29} as={5.7*0
 * INPUT PAIR
 * Bodies on vdd raise the lvt threshold and lift the tail 0.17 V at ff_hot, where the input and its cascode
 * would otherwise share 0.3 V.
-xmt tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=1 ad={600*0.29} as={600*0.29} pd={2*(600+0.29)} ps={2*(600+0.29)} nf=1 $ about 690 uA, 75 x reference less 8% for vds
-xm1 dinp sump tail vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.4 ad={1000*0.29} as={1000*0.29} pd={2*(1000+0.29)} ps={2*(1000+0.29)} nf=1 $ widest bin, gm/ID 14 at ff_hot, 0.8 to 0.9 pF of gate keeps the summing node up on a code-7 step
-xm2 dinn sumn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.4 ad={1000*0.29} as={1000*0.29} pd={2*(1000+0.29)} ps={2*(1000+0.29)} nf=1 $ widest bin, gm/ID 14 at ff_hot, 0.8 to 0.9 pF of gate keeps the summing node up on a code-7 step
-xm1c foldp vbci dinp dinp sky130_fd_pr__pfet_01v8_lvt w=600 l=0.45 ad={600*0.29} as={600*0.29} pd={2*(600+0.29)} ps={2*(600+0.29)} nf=1 $ input cascode lifts the fold resistance, small drain for the fold pole, 0.08 V above vdsat at ff_hot
-xm2c foldn vbci dinn dinn sky130_fd_pr__pfet_01v8_lvt w=600 l=0.45 ad={600*0.29} as={600*0.29} pd={2*(600+0.29)} ps={2*(600+0.29)} nf=1 $ input cascode lifts the fold resistance, small drain for the fold pole, 0.08 V above vdsat at ff_hot
+xmt tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=1 ad={6*50*0.29} as={7*50*0.29} pd={6*2*(50+0.29)} ps={7*2*(50+0.29)} nf=12 $ about 690 uA, 75 x reference less 8% for vds
+xm1 dinp sump tail vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.4 ad={10*50*0.29} as={11*50*0.29} pd={10*2*(50+0.29)} ps={11*2*(50+0.29)} nf=20 $ 20 fingers of 50 um, gm/ID 14 at ff_hot, 0.8 to 0.9 pF of gate keeps the summing node up on a code-7 step
+xm2 dinn sumn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.4 ad={10*50*0.29} as={11*50*0.29} pd={10*2*(50+0.29)} ps={11*2*(50+0.29)} nf=20 $ 20 fingers of 50 um, gm/ID 14 at ff_hot, 0.8 to 0.9 pF of gate keeps the summing node up on a code-7 step
+xm1c foldp vbci dinp dinp sky130_fd_pr__pfet_01v8_lvt w=600 l=0.45 ad={6*50*0.29} as={7*50*0.29} pd={6*2*(50+0.29)} ps={7*2*(50+0.29)} nf=12 $ input cascode lifts the fold resistance, small drain for the fold pole, 0.08 V above vdsat at ff_hot
+xm2c foldn vbci dinn dinn sky130_fd_pr__pfet_01v8_lvt w=600 l=0.45 ad={6*50*0.29} as={7*50*0.29} pd={6*2*(50+0.29)} ps={7*2*(50+0.29)} nf=12 $ input cascode lifts the fold resistance, small drain for the fold pole, 0.08 V above vdsat at ff_hot
 
 * FOLDED CASCODE
-xm3p foldp vcr vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad={60*0.29} as={60*0.29} pd={2*(60+0.29)} ps={2*(60+0.29)} nf=1 $ fixed half of the 420 uA sink
-xm4p foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad={60*0.29} as={60*0.29} pd={2*(60+0.29)} ps={2*(60+0.29)} nf=1 $ CMFB half, 2.6 to 3.2 mS from cmc
-xm5p drvp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad={27*0.29} as={27*0.29} pd={2*(27+0.29)} ps={2*(27+0.29)} nf=1 $ 72 uA, gm 1.0 to 1.3 mS for the fold pole
-xm6p drvp vbpc topp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 ad={30*0.29} as={30*0.29} pd={2*(30+0.29)} ps={2*(30+0.29)} nf=1 $ 0.14 V above vdsat at 1.25 V out, ss_cold
-xm7p topp ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)} nf=1 $ 72 uA, L 1 for output resistance
-xm3n foldn vcr vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad={60*0.29} as={60*0.29} pd={2*(60+0.29)} ps={2*(60+0.29)} nf=1 $ fixed half of the 420 uA sink
-xm4n foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad={60*0.29} as={60*0.29} pd={2*(60+0.29)} ps={2*(60+0.29)} nf=1 $ CMFB half, 2.6 to 3.2 mS from cmc
-xm5n drvn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad={27*0.29} as={27*0.29} pd={2*(27+0.29)} ps={2*(27+0.29)} nf=1 $ 72 uA, gm 1.0 to 1.3 mS for the fold pole
-xm6n drvn vbpc topn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 ad={30*0.29} as={30*0.29} pd={2*(30+0.29)} ps={2*(30+0.29)} nf=1 $ 0.14 V above vdsat at 1.25 V out, ss_cold
-xm7n topn ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)} nf=1 $ 72 uA, L 1 for output resistance
+xm3p foldp vcr vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad={2*15*0.29} as={3*15*0.29} pd={2*2*(15+0.29)} ps={3*2*(15+0.29)} nf=4 $ fixed half of the 420 uA sink
+xm4p foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad={2*15*0.29} as={3*15*0.29} pd={2*2*(15+0.29)} ps={3*2*(15+0.29)} nf=4 $ CMFB half, 2.6 to 3.2 mS from cmc
+xm5p drvp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad={2*13.5*0.29} as={1*13.5*0.29} pd={2*2*(13.5+0.29)} ps={1*2*(13.5+0.29)} nf=2 $ 72 uA, gm 1.0 to 1.3 mS for the fold pole
+xm6p drvp vbpc topp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 ad={1*15*0.29} as={2*15*0.29} pd={1*2*(15+0.29)} ps={2*2*(15+0.29)} nf=2 $ 0.14 V above vdsat at 1.25 V out, ss_cold
+xm7p topp ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad={2*16*0.29} as={3*16*0.29} pd={2*2*(16+0.29)} ps={3*2*(16+0.29)} nf=4 $ 72 uA, L 1 for output resistance
+xm3n foldn vcr vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad={2*15*0.29} as={3*15*0.29} pd={2*2*(15+0.29)} ps={3*2*(15+0.29)} nf=4 $ fixed half of the 420 uA sink
+xm4n foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad={2*15*0.29} as={3*15*0.29} pd={2*2*(15+0.29)} ps={3*2*(15+0.29)} nf=4 $ CMFB half, 2.6 to 3.2 mS from cmc
+xm5n drvn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad={2*13.5*0.29} as={1*13.5*0.29} pd={2*2*(13.5+0.29)} ps={1*2*(13.5+0.29)} nf=2 $ 72 uA, gm 1.0 to 1.3 mS for the fold pole
+xm6n drvn vbpc topn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 ad={1*15*0.29} as={2*15*0.29} pd={1*2*(15+0.29)} ps={2*2*(15+0.29)} nf=2 $ 0.14 V above vdsat at 1.25 V out, ss_cold
+xm7n topn ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad={2*16*0.29} as={3*16*0.29} pd={2*2*(16+0.29)} ps={3*2*(16+0.29)} nf=4 $ 72 uA, L 1 for output resistance
 
 * SLEW BOOST
 * A fold node climbs toward the tail only while the pair is overdriven and sits near 0.25 V otherwise, so it
@@ -45,20 +45,20 @@ xm7n topn ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad={64*0.29} as={64*0.29} 
 * Each pull device is three fingers of its 5 um mirror input. A single 15 um device falls in another model
 * bin with a threshold 90 mV lower, and at ff, 1.89 V and -40 C its pull reached 1.09 of the push and held
 * the latch.
-xmlp npp foldp nlp vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad={45*0.29} as={45*0.29} pd={2*(45+0.29)} ps={2*(45+0.29)} nf=1 $ feed, off at the idle fold level
+xmlp npp foldp nlp vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad={2*15*0.29} as={2*15*0.29} pd={2*2*(15+0.29)} ps={2*2*(15+0.29)} nf=3 $ feed, off at the idle fold level
 xmllp nlp vbnc vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad={9*0.29} as={9*0.29} pd={2*(9+0.29)} ps={2*(9+0.29)} nf=1 $ caps the feed near 0.6 mA
-xmqp npp npp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} nf=1 $ push mirror input
+xmqp npp npp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad={1*10*0.29} as={2*10*0.29} pd={1*2*(10+0.29)} ps={2*2*(10+0.29)} nf=2 $ push mirror input
 xrpp vdd npp vss sky130_fd_pr__res_high_po w=0.35 l=8.6 $ 8 kohm turns the push off in 2 ns, a bare diode leaves a slow current tail
-xmop drvp npp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} nf=1 $ push, 2 x the mirror input, up to 0.8 mA
+xmop drvp npp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 ad={2*10*0.29} as={3*10*0.29} pd={2*2*(10+0.29)} ps={3*2*(10+0.29)} nf=4 $ push, 2 x the mirror input, up to 0.8 mA
 xmup nkp npp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} nf=1 $ 0.5 x the mirror input, pull at 0.75 of the push
 xmvp nkp nkp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)} nf=1 $ pull mirror input
 xrnp nkp vss vss sky130_fd_pr__res_high_po w=0.35 l=21 $ 19 kohm holds the pull off at idle
 xmkp drvn nkp vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad={2*5*0.29} as={2*5*0.29} pd={2*2*(5+0.29)} ps={2*2*(5+0.29)} nf=3 $ pull on the other output, 3 fingers of the mirror input
-xmln npn foldn nln vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad={45*0.29} as={45*0.29} pd={2*(45+0.29)} ps={2*(45+0.29)} nf=1 $ feed, off at the idle fold level
+xmln npn foldn nln vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad={2*15*0.29} as={2*15*0.29} pd={2*2*(15+0.29)} ps={2*2*(15+0.29)} nf=3 $ feed, off at the idle fold level
 xmlln nln vbnc vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad={9*0.29} as={9*0.29} pd={2*(9+0.29)} ps={2*(9+0.29)} nf=1 $ caps the feed near 0.6 mA
-xmqn npn npn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} nf=1 $ push mirror input
+xmqn npn npn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad={1*10*0.29} as={2*10*0.29} pd={1*2*(10+0.29)} ps={2*2*(10+0.29)} nf=2 $ push mirror input
 xrpn vdd npn vss sky130_fd_pr__res_high_po w=0.35 l=8.6 $ 8 kohm turns the push off in 2 ns, a bare diode leaves a slow current tail
-xmon drvn npn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} nf=1 $ push, 2 x the mirror input, up to 0.8 mA
+xmon drvn npn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 ad={2*10*0.29} as={3*10*0.29} pd={2*2*(10+0.29)} ps={3*2*(10+0.29)} nf=4 $ push, 2 x the mirror input, up to 0.8 mA
 xmun nkn npn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} nf=1 $ 0.5 x the mirror input, pull at 0.75 of the push
 xmvn nkn nkn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)} nf=1 $ pull mirror input
 xrnn nkn vss vss sky130_fd_pr__res_high_po w=0.35 l=21 $ 19 kohm holds the pull off at idle
