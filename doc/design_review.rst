@@ -30,7 +30,7 @@ Findings on the plan
      - serious
      - C_OS sits between the integrator node and the amplifier input and is refreshed in phase 1 with
        the output held, so the node is an offset-free virtual ground in phase 2 and only the change of
-       V_OC over A remains (see ``doc/notes/element-charge-balance.md``).
+       V_OC over A remains (note *Element: charge balance of the OTA_CAL input network*).
      - ``element_cal`` at every corner, residual_mc, ``stab_cal`` prints the loop gain
    * - R3
      - pfet_01v8 needs 1.27 V of Vsg at ss_cold, so a PMOS pair at 0.45 V leaves the tail no headroom.
@@ -63,7 +63,7 @@ Findings on the plan
      - moderate
      - Twin comparison with opposite data over 32 cycles and swapped; known-answer run with an
        uncalibrated twin built 0.03% high; convergence run at reltol 1e-6.
-     - ``element_cal``, ``tests/test_twin.py``, ``doc/notes/element_cal-convergence.md``
+     - ``element_cal``, ``tests/test_twin.py``, note *element_cal: convergence of the residual measurement*
    * - R9
      - Alternating codes 7 and 0 from a zero state leave the folded cascode's swing.
      - moderate
@@ -144,31 +144,35 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
      - serious
      - S7 opens for the first 4 to 5 ns of every calibration phase 2 (clock p7), so the kick settles in
        the hold connection and the integrator receives only the remaining error
-       (``doc/notes/element-c_cal-kick-in-hold.md``).
+       (note *Element: the residual followed the correction*).
      - ``element_cal`` at every corner, row residual_slow_hot, residual_40mhz (stretch)
    * - R13
      - Residual spread over mismatch of about 0.012% of Q_u (one sigma), a third of the seeds above
        0.03%.
      - serious
-     - Open. The fixed pair runs of the remaining switch groups are not run yet.
-     - residual_mc
+     - Partly. With the R12 fix the three CI seeds read 0.0023, 0.0199 and 0.0105% at tt (schematic).
+       The fixed pair runs of the remaining switch groups are not run yet.
+     - residual_mc; pending mismatch_groups
    * - R14
      - Margins that extraction will eat (hold 1.906 mV at ff_hot, stability_cal 62.5 deg at ss_cold).
      - serious
-     - ``element_cal`` prints V_OC's phase-2 kick and its settling time within 1 mV (row settle); the
-       hold bench runs both signs of the pair errors (row hold_n_leaky). The hold and stability
-       margins are open.
-     - rows settle and hold_n_leaky
+     - ``element_cal`` prints V_OC's phase-2 kick and its settling time within 1 mV, held to 12 ns on
+       the schematic and on the extracted element (row settle). The hold bench runs either sign of the
+       pair errors (parameter leak_side); both signs were run at every corner and the p half leakier
+       binds. The 1.6 mV and 65 deg margins are open.
+     - rows settle (both configurations); pending hold_margin, stability_cal_margin
    * - R15
      - CI took 68 minutes at landing.
      - serious
-     - Open. The step settings were measured (``doc/notes/simulation-cost.md``); the cost per cycle is
+     - Open. The step settings were measured (note *Simulation cost of element_cal*); the cost per cycle is
        not yet at 0.4 of the first cut's.
      - CI time printed by ``.ci/run``
    * - R16
-     - ``tools/mismatch.py`` kept its own copy of device sizes.
+     - ``tools/mismatch.py`` kept its own copy of device sizes, and set delvto outright, which wiped the
+       corner's own threshold shift from every altered device at ss_cold and ff_hot.
      - moderate
-     - Sizes are read from the netlists and pairs are found by their nets.
+     - Sizes are read from the netlists, pairs are found by their nets, and the error is added to the
+       device's own delvto (note *Hold: the fixed pair errors in both signs, and what sets the droop*).
      - ``hold``, ``ripple``, ``tests/test_mismatch.py``
    * - R17
      - The summing amplifier's 1000 um input devices were single fingers.
@@ -188,7 +192,9 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
    * - R22
      - Extraction renumbers devices, so alter lines on schematic names void hold and ripple.
      - serious
-     - Open. Pairs are already found by nets; reading the extracted netlist is the next step.
+     - Open. Pairs are already found by nets; reading the extracted netlist is the next step. Until
+       then signoff/logeven.toml simulates the schematic element, and signoff/element.toml judges the
+       extracted one.
      - pending element_mismatch
    * - R23
      - ``stab_cal`` builds the element's networks from its files and could lose them with the layout key.
@@ -200,7 +206,7 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
      - The simulator settings were checked only at tt.
      - moderate
      - The reltol 1e-4 check is run at tt and at ss, 1.71 V and 105 C.
-     - ``doc/notes/simulation-cost.md``
+     - note *Simulation cost of element_cal*
    * - R25
      - The element's port wire estimates would leave with the drawing.
      - moderate
@@ -214,5 +220,23 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
      - The summing amplifier had a second stable state (boost pull faster than its push near
        threshold, a model-bin step). Each pull device is three fingers of its mirror input's width, and
        both stability benches end with an error when a loop has no crossing
-       (``doc/notes/sumamp-boost-latch.md``).
-     - ``stab_sum``, ``stab_cal``
+       (note *Summing amplifier: a second state of the slew boost*). stab_sum's common-mode margin at ss and 105 C (53.4 deg)
+       is below ss_cold's, so that corner gets a row too.
+     - rows stability_sum_ff_cold, stability_sum_cm_ff_cold, stability_sum_cm_slow_hot
+   * - X2
+     - ripple at ss, 1.71 V and 105 C: 0.1197% FS against 0.1. The ripple codes take the integrator
+       0.585 V per side, past the summing amplifier's 0.35 V swing, where its gain follows the supply.
+     - serious
+     - Open (note *Summing amplifier: output swing at ss, 1.71 V and 105 C*).
+     - pending ripple_slow_hot
+   * - X3
+     - element_cal at ss, 1.71 V and 105 C: 0.0338% before the R12 fix.
+     - serious
+     - 0.0046% after it (schematic), far from the limit, so no row of its own is added.
+     - note *Element: the residual followed the correction*
+   * - X4
+     - The drawn element: V_OC carries 143 fF of wiring against the schematic's 10 fF estimate, and
+       the residual at tt rose from 0.0027 to 0.0156% of Q_u with V_OC ringing after the C_CAL kick.
+     - serious
+     - Open: the settling row catches it on the extracted element.
+     - signoff/element.toml, row settle

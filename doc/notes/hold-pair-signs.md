@@ -5,7 +5,9 @@ amplifier's input pair a fixed error, 3 sigma of the kit's mismatch apart. tools
 from the netlists and finds each pair by its nets (the device joined to a net of the p half, and the device of the
 same model and size joined in the same way to its mirror on the n half). The deck parameter leak_side picks the
 sign: 1 makes the p half leakier (lower threshold magnitude, higher current factor), -1 the n half. The row hold
-runs the bench at 1 and the row hold_n_leaky at -1.
+runs the bench at 1. The p half leakier gives the larger droop at every corner below, so CI does not run -1,
+which saves three runs of about 30 CPU-minutes; `signoff sim signoff/logeven.toml hold --corner C --at
+leak_side=-1` runs it.
 
 ## The corner was lost on the altered devices
 
