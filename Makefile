@@ -31,8 +31,12 @@ build/element.gds: layout/element.py
 test: all
 	$(MAKE) signoff pytest pending
 
+# The configurations share no runs, so they run side by side; each prints its log when it ends.
 signoff: all
-	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff-%:
+	@echo "== $(SIGNOFF) run signoff/$*.toml"; $(SIGNOFF) run signoff/$*.toml
 
 pytest: all
 	python3 -m pytest -q -rx tests

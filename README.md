@@ -10,34 +10,43 @@ DAC with Robust Analog Background Calibration* (Cao and Yan), Sections II and II
 
 ## Specification and results
 
-Figures are from the schematic (transistors, no layout yet); nothing here comes from a model or an extracted
-layout. Every figure in the table but the hold rows was printed by the `signoff run` of a whole `.ci/run` on a
-clean clone, at reltol 1e-3 with KLU: the run of commit ea7a428 and the run of commit 51b71d8, whose netlists
-differ from it only in comments; both read the same residual_mc figures. The two hold rows are from `signoff sim`
-runs of the hold bench at each corner with the netlists of commit 740cff2 and extra measures in the deck (design
-note: the fixed pair errors in both signs).
+The element is drawn (`layout/element.py`, picture in `doc/layout.png`), checked and extracted. Two
+configurations judge the design. `signoff/element.toml` holds the specification's first row on the extracted
+element, with every other cell schematic. `signoff/logeven.toml` holds every row on the schematic for now,
+because the hold and ripple benches still set their fixed pair errors by schematic device names. Nothing here
+comes from a model.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+Figures below were printed by single-bench `signoff sim` runs at reltol 1e-3 with KLU, on the netlists of this
+commit unless a cell says otherwise. "First cut" marks a figure of the last landed CI run on the earlier
+netlists, which the changes since have not been run against yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| residual | at most 0.03 % of Q_u | 0.0142 | 0.0147 | 0.0190 | element_cal | met |
-| pole | at most 0.98 | 0.9737 | 0.9726 | 0.9748 | element_cal | met (prediction 1 - C_CAL/C_HOLD = 0.9730) |
-| residual_mc (3 seeds, tt) | at most 0.03 % | 0.0320, 0.0162, 0.0219 | | | element_cal | missed by seed 1, pending |
-| hold | at most 2 mV | 0.447 | 1.650 | 1.759 | hold | met, paired switches and input pairs 3 sigma apart, the p half leakier |
-| hold_n_leaky | at most 2 mV | 0.231 | 1.257 | 1.049 | hold | met, the same pairs with the n half leakier |
-| range | at least 1.2 % of C_DAC | | 2.92 | | range | met (elements built 3% high and low, so 2.92 is a lower bound) |
-| function_tt | at most 0.025 % FS | 0.0108 | | | dac | met |
-| function | at most 0.025 % FS | 0.0108 | 0.0070 | 0.0146 | dac | met |
-| ripple | at most 0.1 % FS | 0.0049 | 0.045 | 0.0021 | ripple | met (edges 1 ns before S1 and S8 open, and before S2 opens; pairs 3 sigma apart); ss_cold and ff_hot were run while the pair errors dropped the kit's corner shift |
-| idd | at most 2 mA | 1.735 | | | dac | met (held at tt) |
-| stability_cal | at least 60 deg | 85.0 | 62.5 | 88.9 | stab_cal | met |
-| stability_cal_cm | at least 45 deg | 92.8 | 67.9 | 90.2 | stab_cal | met |
-| stability_sum | at least 60 deg | 64.8 | 66.2 | 61.9 | stab_sum | met |
-| stability_sum_cm | at least 45 deg | 56.0 | 51.1 | 60.3 | stab_sum | met |
-| startup | at most 5 us | 1.65 | 2.75 | 1.15 | startup | met |
-| inl, agree | model | | | | model | not built yet, pending |
-| logic_bench, flow_violations, setup_slack, hold_slack | sequencer bench and flow | | | | logic, flow | not built yet, pending |
-| residual_40mhz (stretch) | 0.03 % at 40 MHz | 0.137 | 0.172 | 0.148 | element_cal | missed; printed by signoff, gates nothing |
-| pole_40mhz (stretch) | 0.98 at 40 MHz | 0.9741 | 0.9729 | 0.9746 | element_cal | met; printed, gates nothing |
+| residual | at most 0.03 % of Q_u | 0.0027 | | | schematic, element_cal | met at tt |
+| residual (extracted) | at most 0.03 % of Q_u | 0.0156 | 0.0083 | 0.0409 | extracted, element_cal | missed at ff_hot, pending |
+| pole | at most 0.98 | 0.9742 | | | schematic, element_cal | met at tt (prediction 0.9730) |
+| pole (extracted) | at most 0.98 | 0.9757 | 0.9749 | 0.9768 | extracted, element_cal | met |
+| settle (own row) | at most 12 ns | 7.1 | | | schematic, element_cal | met at tt |
+| settle (extracted) | at most 12 ns | 12.68 | 12.94 | 13.88 | extracted, element_cal | missed, pending |
+| residual_mc (3 seeds, tt) | at most 0.03 % | 0.0023, 0.0199, 0.0105 | | | schematic, element_cal | met |
+| hold | at most 2 mV | 0.447 (before the S7 change) | 0.951 | 0.877 | schematic, hold | met |
+| range | at least 1.2 % of C_DAC | | 2.92 (first cut) | | schematic, range | met on the first cut |
+| function_tt, function | at most 0.025 % FS | 0.0125 (before the S7 change) | 0.0070 (first cut) | 0.0146 (first cut) | schematic, dac | met |
+| ripple | at most 0.1 % FS | 0.0049 (first cut) | 0.045 (first cut) | 0.0021 (first cut) | schematic, ripple | met on the first cut, whose pair errors lost the corner's threshold shift at ss_cold and ff_hot |
+| idd | at most 2 mA | 1.745 (before the S7 change) | | | schematic, dac | met |
+| stability_sum, _cm | 60 and 45 deg | 68.6, 58.0 | 70.7, 53.9 | 65.1, 62.6 | schematic, stab_sum | met |
+| stability_sum at ff, 1.89 V, -40 C (own rows) | 60 and 45 deg | | | 67.6, 62.3 | schematic, stab_sum | met |
+| stability_sum_cm at ss, 1.71 V, 105 C (own row) | 45 deg | | 53.4 | | schematic, stab_sum | met |
+| stability_cal, _cm | 60 and 45 deg | 85.0, 92.8 | 62.5, 67.9 (first cut) | 88.9, 90.2 (first cut) | schematic, stab_cal | met |
+| startup | at most 5 us | 1.70 | 2.75 | 1.20 | schematic, startup (before the S7 change) | met |
+| inl, agree, logic and flow rows | | | | | model, logic, flow | not built yet, pending |
+| residual_40mhz (stretch) | 0.03 % at 40 MHz | 0.137 (first cut) | 0.172 (first cut) | 0.148 (first cut) | schematic, element_cal | printed, gates nothing |
+
+The crossed corners were run once outside CI (each block's shortest bench at ss 1.71 V 105 C, ff 1.89 V -40 C,
+ff 1.71 V 105 C, and tt with resistors and capacitors high and low). Two bound: the summing amplifier's second
+stable state at ff and -40 C, now mended and held by its own rows, and ripple at ss, 1.71 V and 105 C (0.1197 %
+FS on the first cut), which stays in `signoff/pending`. element_cal at ss, 1.71 V and 105 C reads 0.0044 %
+(schematic), far from its limit.
 
 The last line of `signoff run` decides: only SIGNOFF PASS is signed off. Everything not met stands in
 `signoff/pending`, which `make test` prints.
@@ -45,7 +54,7 @@ The last line of `signoff run` decides: only SIGNOFF PASS is signed off. Everyth
 ## Block diagram
 
 ```
-            clk ─► clkgen ─► p1, p1e, p2 (and complements), dclk
+            clk ─► clkgen ─► p1, p1e, p2 (and complements), p7, dclk
                                   │
  din[6:0] ─► sequencer (RTL, d_cosim) ─► cal[7:0], d[7:0] ─► element_ctl x8
                                                                   │ switch drives
@@ -61,13 +70,13 @@ The last line of `signoff run` decides: only SIGNOFF PASS is signed off. Everyth
 
 | Cell | File | Contents |
 |---|---|---|
-| element | spice/element.spice, spice/otacal.spice | OTA_CAL (PMOS-input folded cascode, triode-replica CM), C_HOLD 1 pF, C_OS 0.5 pF, C_F 0.2 pF, every switch of one element |
-| element_ctl | spice/element_ctl.spice | switch logic with break-before-make mode changes |
+| element | spice/element.spice, spice/otacal.spice, layout/element.py (drawn) | OTA_CAL (PMOS-input folded cascode, triode-replica CM), C_HOLD 1 pF, C_OS 0.5 pF, C_F 0.2 pF, every switch of one element |
+| element_ctl | spice/element_ctl.spice | switch logic with break-before-make mode changes; S7 follows p7 in calibration |
 | element_caps | spice/element_caps.spice | C_DAC 300 fF and C_CAL 27 fF per side; `err` builds C_DAC high |
 | calref | spice/calref.spice | C_REF 300 fF per side, its bottom-plate switches, S8 and the calibration bus |
 | sumamp | spice/sumamp.spice | summing integrator, C_INT 3 pF per side, S1 and S2 |
 | bias | spice/bias.spice | mirrors from the 10 uA bench current, vcm |
-| clkgen | spice/clkgen.spice | non-overlapping phases and dclk |
+| clkgen | spice/clkgen.spice | non-overlapping phases, p7 (phase 1, and phase 2 after about 4.4 ns) and dclk |
 | (top) | spice/dac_core.spice, spice/logeven.spice, spice/sequencer.spice | analog top level, IP top level, d_cosim wrapper of rtl/sequencer.sv |
 
 The IP's ports:
@@ -93,20 +102,20 @@ make sim      # main job: the whole circuit (dac bench) at tt through signoff, p
 bash .ci/run  # installs the Python packages, builds, runs `make test` (signoff run, then the tests)
 ```
 
-Required tools: ngspice 45 with d_cosim and Icarus support, Icarus Verilog, Python 3 with NumPy and pytest (installed by
-`.ci/run`), the SKY130 PDK under `$PDK_ROOT`, and **signoff**, the project's sign-off command. signoff runs every
+Required tools: ngspice 45 with d_cosim and Icarus support, Icarus Verilog, Magic, Python 3 with NumPy, pytest and the
+klayout module (installed by `.ci/run`), the SKY130 PDK under `$PDK_ROOT`, and **signoff**, the project's sign-off command. signoff runs every
 bench at the specification's corners and holds each figure to its limit; its last line is the verdict, and only
 SIGNOFF PASS is signed off.
 
-`make` builds the sequencer for d_cosim and the bench stimulus files. `make gmid` rewrites the gm/ID tables in
+`make` builds the sequencer for d_cosim, the bench stimulus files, the fixed pair errors and the element's GDS
+(`build/element.gds`, drawn by `layout/element.py` with the kit's Magic generators). `make gmid` rewrites the gm/ID tables in
 `doc/gmid/`, and `make convergence` runs element_cal at tt with reltol 1e-6 and trtol 1.
 
-CI runs every bench at tt, ss_cold and ff_hot, the three mismatch seeds, the 40 MHz stretch point and the hold
-bench with the pairs reversed: 31 runs. A hold run takes about 30 CPU-minutes.
-A whole `.ci/run` on a clean clone took about 62 minutes on the 8-core machine of this project, of which
-`signoff run` took 3541 s; the three dac runs, about 40 minutes each, set its length. That is inside the
-120-minute limit but twice the 30 minutes we aim at. Cutting it (fewer devices in the whole-circuit benches, a
-shorter hold run) is the next step.
+CI runs every bench of `signoff/logeven.toml` at tt, ss_cold and ff_hot, the three mismatch seeds, the 40 MHz
+stretch point and the crossed-corner stability rows, and beside it `signoff/element.toml`: DRC, LVS and
+extraction of the drawn element, element_cal on the extracted element at the three corners, and the planted
+layout fault. `.ci/run` prints its own time. The two configurations run side by side. We expect about 80 minutes on the 8-core machine of this
+project, set by the three dac runs (about 40 CPU-minutes each) and the extracted element's element_cal runs.
 
 ## Folders
 
@@ -114,8 +123,9 @@ shorter hold run) is the next step.
 |---|---|
 | spice/ | one block a file |
 | rtl/ | sequencer |
+| layout/ | the element's layout script |
 | benches/ | ngspice decks, the shared rig, stimulus files (generated by tools/stimulus.py) and measure.py |
 | signoff/ | configuration, locked limits, pending list |
-| tests/ | tests of the measurement code and the pair errors; cases/ holds their inputs |
-| tools/ | gm/ID sweep, stimulus generator, fixed pair errors read from the netlists |
-| doc/ | design review, notes on each design failure, gm/ID tables |
+| tests/ | tests of the measurement code and the pair errors; cases/ holds their inputs, faults/ the planted faults |
+| tools/ | gm/ID sweep, stimulus generator, fixed pair errors read from the netlists, layout picture |
+| doc/ | design review, notes on each design failure, gm/ID tables, layout picture |

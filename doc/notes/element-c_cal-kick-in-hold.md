@@ -28,7 +28,30 @@ charge it left. Its pair contribution belongs to the mismatch study of the islan
 Runs of element_cal on the schematic (`signoff sim` with a copy of the deck that adds `rusage all`, reltol 1e-3),
 residual in % of Q_u:
 
-| Corner | Before | After | Pole after |
-|---|---|---|---|
-| tt | 0.0142 | 0.0027 | 0.9742 |
-| ss, 1.71 V, 105 C | 0.0338 | 0.0046 | 0.9748 |
+| Corner | Element | Before | After | Pole after |
+|---|---|---|---|---|
+| tt | 1 % high | 0.0142 | 0.0027 | 0.9742 |
+| tt | 1.2 % low | 0.0133 | -0.0030 (signed) | 0.9742 |
+| ss, 1.71 V, 105 C | 1 % high | 0.0338 | 0.0046 | 0.9748 |
+
+The residual still follows the correction, but at about 0.27 % of it where it was 1.4 %. The 1.2 % low run and the
+second slow-hot run (0.0044 %) were made after the element's inner wire estimates left its schematic with the
+drawing, the others before.
+
+## On the extracted element
+
+The drawn element carries 143 fF of wiring on each V_OC, where the schematic had a 10 fF estimate. With it,
+element_cal (signoff/element.toml's configuration: the extracted element, every other cell schematic) reads:
+
+| Corner | Residual (% of Q_u) | Pole | Kick (mV) | Settled within 1 mV (ns) |
+|---|---|---|---|---|
+| tt | 0.0156 | 0.9757 | +44.8 | 12.68 |
+| ss_cold | 0.0083 | 0.9749 | +43.7 | 12.94 |
+| ff_hot | 0.0409 | 0.9768 | +42.2 | 13.88 |
+
+V_OC now rings after the C_CAL kick (+39 mV, then -41 mV 1 ns later at tt) and then decays with a time constant
+near 5 ns, against a clean 2 ns recovery on the schematic. The hold loop has lost phase margin to the output
+wiring, so part of the kick is still moving when S7 joins the integrator, and the residual follows the correction
+again. The same element without the S7 change read 0.0874 % at tt. The settling row catches this on the
+extracted element, which is what it was written for. The fix belongs to OTA_CAL's compensation in the hold
+connection and to shorter V_OC wiring in the drawing.

@@ -30,11 +30,8 @@ not tried yet are the bench structure (fewer cycles where a row needs fewer) and
 
 ## Tolerance check
 
-Runs at reltol 1e-4 with the same settings otherwise, on the netlist with S7 held open early in phase 2:
-
-| Corner | reltol 1e-3 | reltol 1e-4 | Difference |
-|---|---|---|---|
-| tt | 0.00271 | | |
-| ss, 1.71 V, 105 C | 0.00461 | | |
-
-On the first cut the tt pair read 0.01424 and 0.01596 (a difference of 0.0017 % of Q_u).
+On the first cut the pair at tt read 0.01424 % (reltol 1e-3) and 0.01596 % (reltol 1e-4), a difference of
+0.0017 % of Q_u, inside the tenth of the limit (0.003 %) that the CI tolerance may cost. The same pair on the
+netlist with S7 held open early in phase 2, at tt and at ss, 1.71 V and 105 C, was started but stopped after
+57 CPU-minutes each, unfinished, to free the machine for a whole CI run. A reltol 1e-4 run of element_cal takes
+about three times the CPU of one at 1e-3. The check on the current netlist is therefore still open.
