@@ -93,17 +93,18 @@ xm60 k5 k4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 * 1/2.5 um: 30 fF with 0.2 ns edges
 xm61 dclk k5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm62 dclk k5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * S7 PHASE
 * p7 is high in phase 1 and in phase 2 after a delay, so the calibrating element's S7 joins the
 * integrator only once the C_CAL plate kick has settled in the faster hold connection.
-* 0.42/0.42 um, l 2 um: three stages, about 5 ns after p2 at tt
+* 0.42/0.42 um, l 2 um: three stages, 4.4 ns after p2 at tt (3.8 at ff_hot, 5.1 at ss_cold)
 xm63 j1 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm64 j1 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm65 j2 j1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm66 j2 j1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm67 j3 j2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm68 j3 j2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1/1 um: minimum, one NAND input
+* 0.42/1 um: squares the delayed edge for the NOR
 xm69 j4 j3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm70 j4 j3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1/2 um: p7n = p1 nor the delayed p2

@@ -26,7 +26,7 @@ xm14 s3b s3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.24
 
 * S6 AND S7
 * s6 is the NAND of cal and c2, held high in reset by xm21.
-* 3/4 um: 30 fF and the s6b inverter, 0.47 ns edges at ss_cold
+* 3/4 um: 30 fF and the s6b inverter
 xm15 s6 cal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm16 s6 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm17 s6 cal s6_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
