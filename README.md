@@ -16,37 +16,42 @@ element, with every other cell schematic. `signoff/logeven.toml` holds every row
 because the hold and ripple benches still set their fixed pair errors by schematic device names. Nothing here
 comes from a model.
 
-Figures below were printed by single-bench `signoff sim` runs at reltol 1e-3 with KLU, on the netlists of this
-commit unless a cell says otherwise. "First cut" marks a figure of the last landed CI run on the earlier
-netlists, which the changes since have not been run against yet.
+Unless a cell says otherwise, every figure was printed by the whole `.ci/run` on a clean clone of commit 8382bdd
+(reltol 1e-3 with KLU). The commits after it change comments, the pending list and this file only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| residual | at most 0.03 % of Q_u | 0.0027 | | | schematic, element_cal | met at tt |
+| residual | at most 0.03 % of Q_u | 0.0025 | 0.0019 | 0.0045 | schematic, element_cal | met |
 | residual (extracted) | at most 0.03 % of Q_u | 0.0156 | 0.0083 | 0.0409 | extracted, element_cal | missed at ff_hot, pending |
-| pole | at most 0.98 | 0.9742 | | | schematic, element_cal | met at tt (prediction 0.9730) |
-| pole (extracted) | at most 0.98 | 0.9757 | 0.9749 | 0.9768 | extracted, element_cal | met |
-| settle (own row) | at most 12 ns | 7.1 | | | schematic, element_cal | met at tt |
-| settle (extracted) | at most 12 ns | 12.68 | 12.94 | 13.88 | extracted, element_cal | missed, pending |
-| residual_mc (3 seeds, tt) | at most 0.03 % | 0.0023, 0.0199, 0.0105 | | | schematic, element_cal | met |
-| hold | at most 2 mV | 0.447 (before the S7 change) | 0.951 | 0.877 | schematic, hold | met |
-| range | at least 1.2 % of C_DAC | | 2.92 (first cut) | | schematic, range | met on the first cut |
-| function_tt, function | at most 0.025 % FS | 0.0125 (before the S7 change) | 0.0070 (first cut) | 0.0146 (first cut) | schematic, dac | met |
-| ripple | at most 0.1 % FS | 0.0049 (first cut) | 0.045 (first cut) | 0.0021 (first cut) | schematic, ripple | met on the first cut, whose pair errors lost the corner's threshold shift at ss_cold and ff_hot |
-| idd | at most 2 mA | 1.745 (before the S7 change) | | | schematic, dac | met |
+| pole | at most 0.98 | 0.9742 | 0.9733 | 0.9753 | schematic, element_cal | met (prediction 0.9730) |
+| pole (extracted) | at most 0.98 | 0.9757 | 0.9750 | 0.9768 | extracted, element_cal | met, but pending while the other cells are listed without layout |
+| settle (own row) | at most 12 ns | 7.16 | 6.34 | 7.17 | schematic, element_cal | met |
+| settle (extracted) | at most 12 ns | 12.67 | 12.94 | 13.88 | extracted, element_cal | missed, pending |
+| residual_mc (3 seeds, tt) | at most 0.03 % | 0.0024, 0.0201, 0.0101 | | | schematic, element_cal | met |
+| hold | at most 2 mV | 0.064 | 0.948 | 0.867 | schematic, hold | met |
+| range | at least 1.2 % of C_DAC | | 2.93 | | schematic, range | met |
+| function_tt, function | at most 0.025 % FS | 0.0125 (b) | 0.0070 (a) | 0.0146 (a) | schematic, dac | met in runs (a) and (b); this commit's runs unfinished |
+| ripple | at most 0.1 % FS | 0.0049 (a) | 0.045 (a) | 0.0021 (a) | schematic, ripple | met in run (a); this commit's runs unfinished |
+| idd | at most 2 mA | 1.745 (b) | | | schematic, dac | met in run (b) |
 | stability_sum, _cm | 60 and 45 deg | 68.6, 58.0 | 70.7, 53.9 | 65.1, 62.6 | schematic, stab_sum | met |
-| stability_sum at ff, 1.89 V, -40 C (own rows) | 60 and 45 deg | | | 67.6, 62.3 | schematic, stab_sum | met |
-| stability_sum_cm at ss, 1.71 V, 105 C (own row) | 45 deg | | 53.4 | | schematic, stab_sum | met |
-| stability_cal, _cm | 60 and 45 deg | 85.0, 92.8 | 62.5, 67.9 (first cut) | 88.9, 90.2 (first cut) | schematic, stab_cal | met |
-| startup | at most 5 us | 1.70 | 2.75 | 1.20 | schematic, startup (before the S7 change) | met |
+| stability_sum at ff, 1.89 V, -40 C (own rows) | 60 and 45 deg | | | 67.6, 62.3 (c) | schematic, stab_sum | met |
+| stability_sum_cm at ss, 1.71 V, 105 C (own row) | 45 deg | | 53.4 (c) | | schematic, stab_sum | met |
+| stability_cal, _cm | 60 and 45 deg | 85.0, 92.8 | 62.5, 67.9 | 88.9, 90.2 | schematic, stab_cal | met |
+| startup | at most 5 us | 2.05 | 3.10 | 1.25 | schematic, startup | met |
 | inl, agree, logic and flow rows | | | | | model, logic, flow | not built yet, pending |
-| residual_40mhz (stretch) | 0.03 % at 40 MHz | 0.137 (first cut) | 0.172 (first cut) | 0.148 (first cut) | schematic, element_cal | printed, gates nothing |
+| residual_40mhz (stretch) | 0.03 % at 40 MHz | (d) | (d) | (d) | schematic, element_cal | printed, gates nothing |
 
-The crossed corners were run once outside CI (each block's shortest bench at ss 1.71 V 105 C, ff 1.89 V -40 C,
-ff 1.71 V 105 C, and tt with resistors and capacitors high and low). Two bound: the summing amplifier's second
-stable state at ff and -40 C, now mended and held by its own rows, and ripple at ss, 1.71 V and 105 C (0.1197 %
-FS on the first cut), which stays in `signoff/pending`. element_cal at ss, 1.71 V and 105 C reads 0.0044 %
-(schematic), far from its limit.
+Cells marked (a) are from the last landed CI run on the first-cut netlist, whose pair errors lost the corner's
+threshold shift at ss_cold and ff_hot. (b) is a `signoff sim` run of dac at tt after the summing amplifier was
+fingered and before the S7 change. (c) are `signoff sim` runs of stab_sum on this commit. (d) the 40 MHz runs,
+and the dac and ripple runs of this commit, had not finished when this table was written; before the S7 change
+the 40 MHz residual read 0.137, 0.172 and 0.148 %.
+
+The crossed corners were run once outside CI, on the first-cut netlist (each block's shortest bench at ss 1.71 V
+105 C, ff 1.89 V -40 C, ff 1.71 V 105 C, and tt with resistors and capacitors high and low). Two cases bound.
+The summing amplifier had a second stable state at ff and -40 C. It is mended, and its own rows now hold it.
+Ripple at ss, 1.71 V and 105 C read 0.1197 % FS, and that case stays in `signoff/pending`. element_cal at ss,
+1.71 V and 105 C reads 0.0044 % on the schematic with the S7 change, far from its limit.
 
 The last line of `signoff run` decides: only SIGNOFF PASS is signed off. Everything not met stands in
 `signoff/pending`, which `make test` prints.
@@ -114,8 +119,10 @@ SIGNOFF PASS is signed off.
 CI runs every bench of `signoff/logeven.toml` at tt, ss_cold and ff_hot, the three mismatch seeds, the 40 MHz
 stretch point and the crossed-corner stability rows, and beside it `signoff/element.toml`: DRC, LVS and
 extraction of the drawn element, element_cal on the extracted element at the three corners, and the planted
-layout fault. `.ci/run` prints its own time. The two configurations run side by side. We expect about 80 minutes on the 8-core machine of this
-project, set by the three dac runs (about 40 CPU-minutes each) and the extracted element's element_cal runs.
+layout fault. `.ci/run` prints its own time. The two configurations run side by side. On the 8-core machine of this project the whole run of commit 8382bdd
+had passed 85 minutes with the dac, ripple and 40 MHz runs still going, so it takes about 95 to 100 minutes. That
+is inside the 120-minute limit but far over the 60 we aim at. The cost per cycle of the long benches is the next
+step (note *Simulation cost of element_cal*).
 
 ## Folders
 
