@@ -31,7 +31,7 @@ Unless a cell says otherwise, every figure was printed by the whole `.ci/run` on
 | hold | at most 2 mV | 0.064 | 0.948 | 0.867 | schematic, hold | met |
 | range | at least 1.2 % of C_DAC | | 2.93 | | schematic, range | met |
 | function_tt, function | at most 0.025 % FS | 0.0125 (b) | 0.0070 (a) | 0.0146 (a) | schematic, dac | met in runs (a) and (b); this commit's runs unfinished |
-| ripple | at most 0.1 % FS | 0.0049 (a) | 0.045 (a) | 0.0021 (a) | schematic, ripple | met in run (a); this commit's runs unfinished |
+| ripple | at most 0.1 % FS | 0.0048 | 0.045 (a) | 0.0154 | schematic, ripple | met; this commit's ss_cold run unfinished |
 | idd | at most 2 mA | 1.745 (b) | | | schematic, dac | met in run (b) |
 | stability_sum, _cm | 60 and 45 deg | 68.6, 58.0 | 70.7, 53.9 | 65.1, 62.6 | schematic, stab_sum | met |
 | stability_sum at ff, 1.89 V, -40 C (own rows) | 60 and 45 deg | | | 67.6, 62.3 (c) | schematic, stab_sum | met |
@@ -44,7 +44,7 @@ Unless a cell says otherwise, every figure was printed by the whole `.ci/run` on
 Cells marked (a) are from the last landed CI run on the first-cut netlist, whose pair errors lost the corner's
 threshold shift at ss_cold and ff_hot. (b) is a `signoff sim` run of dac at tt after the summing amplifier was
 fingered and before the S7 change. (c) are `signoff sim` runs of stab_sum on this commit. (d) the 40 MHz runs,
-and the dac and ripple runs of this commit, had not finished when this table was written; before the S7 change
+and the dac runs and the ss_cold ripple run of this commit, had not finished when this table was written; before the S7 change
 the 40 MHz residual read 0.137, 0.172 and 0.148 %.
 
 The crossed corners were run once outside CI, on the first-cut netlist (each block's shortest bench at ss 1.71 V
