@@ -1,6 +1,15 @@
 * Shared testbench parts: supply, references, bias current and clock, and the blocks that every
 * element bench needs around its elements. Signals enter through 50 ohm with 0.2 ns edges.
 
+* The cells around the element. A configuration that lists them as cells supplies its own copies
+* in their place; signoff/element.toml lists the drawn element alone and takes these.
+.include ../spice/element_ctl.spice
+.include ../spice/element_caps.spice
+.include ../spice/calref.spice
+.include ../spice/sumamp.spice
+.include ../spice/bias.spice
+.include ../spice/clkgen.spice
+
 * a deck that ramps the supply or delays the clock sets ramp and clk_start after this file
 .param ramp=0 clk_start=0
 vdd vdd 0 pwl(0 {ramp>0 ? 0 : vdd} {max(ramp,1e-12)} {vdd})
