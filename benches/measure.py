@@ -189,6 +189,12 @@ def droop_mv(before, after):
     return 1000 * abs(after - before)
 
 
+# EXIT
+def exit_steps_mv(last_cal, use):
+    """Step of V_OC in each use cycle from its value in the last calibration cycle, in mV."""
+    return 1000 * (np.asarray(use, float) - last_cal)
+
+
 # RANGE
 def correction_pct(built_pct, residual):
     """Correction reached by an element built further off than the range, from what remains of its error."""
@@ -204,6 +210,17 @@ def read_log(path):
 
 def hold(values):
     return {"droop_mv": droop_mv(*need(values, "voc_last_cal", "voc_hold_end"))}
+
+
+def exit_step(values):
+    """The largest step over the use cycles, as a magnitude for the row and with its sign."""
+    count, = need(values, "use_cycles")
+    if count < 1 or count != int(count):
+        raise MeasureError(f"{count:g} use cycles")
+    last_cal, *use = need(values, "voc_last_cal", *(f"voc_use_{cycle}" for cycle in range(1, int(count) + 1)))
+    steps = exit_steps_mv(last_cal, use)
+    worst = steps[np.argmax(np.abs(steps))]
+    return {"exit_step_mv": abs(worst), "exit_signed_mv": worst}
 
 
 def correction_range(values):
@@ -272,7 +289,7 @@ def ripple(values, folder):
     return {**{f"err_copy{index}_pct_fs": error for index, error in enumerate(errors, 1)}, "err_pct_fs": max(errors)}
 
 
-BENCHES = {"residual": residual, "hold": hold, "range": correction_range}
+BENCHES = {"residual": residual, "hold": hold, "exit": exit_step, "range": correction_range}
 TABLES = {"element_cal": element_cal, "dac": dac, "startup": startup, "ripple": ripple}
 
 

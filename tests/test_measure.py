@@ -190,6 +190,55 @@ def test_settle_fails_when_still_moving_or_no_supply():
         measure.settle_us(time, np.zeros(11), 1.8, [np.zeros(11)])
 
 
+# EXIT
+def exit_values(last_cal, steps_mv):
+    """Measures of the exit bench for V_OC in the last calibration cycle and known steps after it."""
+    values = {"voc_last_cal": last_cal, "use_cycles": len(steps_mv)}
+    values |= {f"voc_use_{cycle}": last_cal + step / 1000 for cycle, step in enumerate(steps_mv, 1)}
+    return values
+
+
+@pytest.mark.parametrize("last_cal", [0.18, -0.18])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_exit_step_known_answer(last_cal, sign):
+    figures = measure.exit_step(exit_values(last_cal, [sign * 0.4, sign * 0.43, sign * 0.41, sign * 0.42]))
+    assert figures["exit_step_mv"] == pytest.approx(0.43, rel=1e-6)
+    assert figures["exit_signed_mv"] == pytest.approx(sign * 0.43, rel=1e-6)
+
+
+def test_exit_step_takes_the_largest_magnitude():
+    figures = measure.exit_step(exit_values(0.2, [0.3, -1.5, 0.2, 0.1]))
+    assert figures["exit_step_mv"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["exit_signed_mv"] == pytest.approx(-1.5, rel=1e-6)
+
+
+def test_exit_step_without_every_use_cycle_fails():
+    values = exit_values(0.2, [0.3, 0.3, 0.3, 0.3])
+    del values["voc_use_3"]
+    with pytest.raises(measure.MeasureError):
+        measure.exit_step(values)
+    with pytest.raises(measure.MeasureError):
+        measure.exit_step(exit_values(0.2, []))
+
+
+def test_exit_command_line_fails_on_garbled_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("voc_last_cal = 1.8e-01\nvoc_use_1 = 1.803e-01\nvoc_use_2 = failed\nuse_cycles = 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.main(["measure.py", "exit", str(log)])
+    with pytest.raises(measure.MeasureError):
+        measure.main(["measure.py", "exit", str(tmp_path / "absent.log")])
+
+
+def test_exit_command_line_prints_the_step(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("voc_last_cal = 1.8e-01\nvoc_use_1 = 1.7925e-01\nvoc_use_2 = 1.7930e-01\nuse_cycles = 2\n")
+    measure.main(["measure.py", "exit", str(log)])
+    printed = measure.read_values(capsys.readouterr().out)
+    assert printed["exit_step_mv"] == pytest.approx(0.75, rel=1e-4)
+    assert printed["exit_signed_mv"] == pytest.approx(-0.75, rel=1e-4)
+
+
 # HOLD AND RANGE
 def test_droop_and_correction():
     assert measure.droop_mv(0.2, 0.1985) == pytest.approx(1.5)

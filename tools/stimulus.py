@@ -78,6 +78,21 @@ def hold():
     return HEADER + params + "\n" + "\n".join(body) + "\n"
 
 
+# EXIT
+EXIT_CAL = 96
+EXIT_USE = 4
+
+
+def leaving():
+    """Element 0 calibrates, leaves calibration and then delivers toggling data for a few cycles."""
+    cal0 = [0] * RESET + [1] * EXIT_CAL + [0] * EXIT_USE
+    d0 = [1] * (RESET + EXIT_CAL) + alternate(EXIT_USE)
+    rst = [0] * RESET + [1] * (len(cal0) - RESET)
+    params = f".param last_cal={RESET + EXIT_CAL - 1} use_cycles={EXIT_USE}"
+    body = [pwl("rst", "rst_n", rst, "0.5n"), pwl("cal0", "cal0", cal0, "3n"), pwl("d0", "d0", d0, "3n")]
+    return HEADER + params + "\n" + "\n".join(body) + "\n"
+
+
 # RANGE
 RANGE_CAL = 120
 RANGE_TWIN = 100
@@ -179,6 +194,7 @@ def main(folder):
     (folder / "element_cal.inc").write_text(element_cal(True))
     (folder / "element_cal_twin.inc").write_text(element_cal(False))
     (folder / "hold.inc").write_text(hold())
+    (folder / "exit.inc").write_text(leaving())
     (folder / "range.inc").write_text(correction_range())
     (folder / "dac.inc").write_text(dac())
     (folder / "startup.inc").write_text(startup())
