@@ -8,6 +8,14 @@ Logeven exit: step of V_OC when an element leaves calibration
 .include rig.inc
 .include stim/exit.inc
 
+* LAUNCH FROM DCLK
+* cal0 and d0 come from kit flops on dclk and buf_2, as from the sequencer, so the mode change lands
+* in phase 1 where the sequencer puts it. A fixed launch 3 ns after clk comes before p1 at ss_cold.
+xlcal0 dclk cal0_next 0 0 vdd vdd cal0_q sky130_fd_sc_hd__dfxtp_1
+xld0 dclk d0_next 0 0 vdd vdd d0_q sky130_fd_sc_hd__dfxtp_1
+xbcal0 cal0_q 0 0 vdd vdd cal0 sky130_fd_sc_hd__buf_2
+xbd0 d0_q 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
+
 xe0 cal0 d0 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err=0.01
 * bias lines of the absent elements
 vib1 ibc1 0 1.1

@@ -84,12 +84,18 @@ EXIT_USE = 4
 
 
 def leaving():
-    """Element 0 calibrates, leaves calibration and then delivers toggling data for a few cycles."""
+    """Element 0 calibrates, leaves calibration and then delivers toggling data for a few cycles.
+
+    cal0 and d0 are the inputs of flops clocked by dclk, so each level is launched in phase 2 of the
+    cycle before the one that it drives.
+    """
     cal0 = [0] * RESET + [1] * EXIT_CAL + [0] * EXIT_USE
     d0 = [1] * (RESET + EXIT_CAL) + alternate(EXIT_USE)
     rst = [0] * RESET + [1] * (len(cal0) - RESET)
     params = f".param last_cal={RESET + EXIT_CAL - 1} use_cycles={EXIT_USE}"
-    body = [pwl("rst", "rst_n", rst, "0.5n"), pwl("cal0", "cal0", cal0, "3n"), pwl("d0", "d0", d0, "3n")]
+    body = [pwl("rst", "rst_n", rst, "0.5n"),
+            pwl("cal0", "cal0_next", cal0[1:] + cal0[-1:], "0.75*T"),
+            pwl("d0", "d0_next", d0[1:] + d0[-1:], "0.75*T")]
     return HEADER + params + "\n" + "\n".join(body) + "\n"
 
 
