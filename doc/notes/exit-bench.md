@@ -1,0 +1,71 @@
+# Exit bench: the step of V_OC on leaving calibration
+
+The exit bench (benches/exit.sp) takes one element from the rig, built 1 % high, with the full array's
+capacitance on the bus and the bias lines of the absent elements tied off as in hold. The element calibrates 96
+cycles, which leaves V_OC within about 9 % of its final value (0.975^96), then leaves calibration and delivers
+toggling data for four cycles. V_OC is read differentially at 0.95 T, the end of phase 2, in the last
+calibration cycle and in each cycle in use. measure.py prints exit_step_mv, the largest of the four steps as a
+magnitude, and exit_signed_mv, the same step with its sign. The pair errors of the hold bench are not set, so
+the bench gives the step of the matched element. A run costs 3.5 to 5.5 CPU-minutes a corner on a loaded
+machine.
+
+cal0 and d0 come from kit flops (sky130_fd_sc_hd__dfxtp_1) clocked by dclk and then buf_2, as from the
+sequencer. At ss_cold p1 rises 4.8 ns after clk and dclk 6.9 ns after it, and cal0 falls at 7.1 ns. The first
+version of the deck launched cal0 3 ns after clk, as hold and element_cal still do. At ss_cold that edge came
+at 3.15 ns, before p1, and S7 opened at 3.35 ns.
+
+The row exit_step limits the step to 1 mV. The hold row allows 2 mV from the last calibration cycle, which
+covers the step on leaving and everything after it. We give the matched element's step half of it and leave
+the rest to the part of the step that follows the pair errors and to leakage over 51.2 us.
+
+## Results
+
+Schematic netlist, `signoff sim signoff/logeven.toml exit --corner C --out build/exp/NAME`, reltol 1e-3 with
+KLU, one thread. The patched runs were made the same way in a copy of the project with
+tests/faults/use_mode_early.patch applied by `patch -p1`. Steps in mV, signed.
+
+Launched from dclk (commit "Exit bench: cal0 and d0 launched from dclk through kit flops"):
+
+| Corner | Clean | Patched |
+|---|---|---|
+| tt | +17.525 | +18.099 |
+| ss_cold | +23.881 | +24.343 |
+| ff_hot | +18.470 | +18.722 |
+
+Launched 3 ns after clk (commit "Exit bench: element 0 calibrates 96 cycles and leaves"):
+
+| Corner | Clean | Patched |
+|---|---|---|
+| tt | -0.169 | +0.277 |
+| ss_cold | +0.841 | -0.885 |
+| ff_hot | +0.507 | +0.595 |
+
+With the hold bench's pair errors added (p half leakier) and the 3 ns launch, ss_cold read +0.892 clean and
++0.709 patched. With cal0 launched 8 ns after clk, ss_cold read +18.913 clean and +19.049 patched. With an
+XSPICE flop and bridges in place of the kit flop (modelled on the sequencer's output path, with the cal0 edge
+0.5 ns later at ss_cold), the clean step read +14.497 mV at tt and +17.592 mV at ss_cold.
+
+The values of the four cycles in use agree within 0.05 mV in every run, so the whole step forms in the first
+cycle in use.
+
+## Where the step comes from
+
+A copy of the deck that saves the element's inner nodes from cycle 98 on gave the same figures at ss_cold.
+With the launch from dclk, S7 opens 2.6 ns after p1, while s (differential) is still moving after the phase-1
+kick (37 mV at 6 ns, 30 mV at 8 ns after clk). s then holds 24.2 mV to the end of phase 1. In the
+first phase 2 in use, h joins s and V_OC settles 23.9 mV above its last calibration value, with s and h at
+the same 23.9 mV. With the 3 ns launch S7 opened before p1, s ended phase 1 at 1.0 mV, and the step was 0.84
+mV.
+
+The clean netlist therefore fails exit_step at every corner, by 17 to 24 times. The step depends on where in
+phase 1 the mode change lands. hold and element_cal launch cal 3 ns after clk, as the first version of this
+deck did.
+
+## The planted fault
+
+tests/faults/use_mode_early.patch makes mu follow S3 at once, so the use connection is made with S3 in phase 1
+instead of in the next phase 2. It moves the step by 0.09 to 1.73 mV in either direction with the 3 ns launch,
+and raises it by 0.25 to 0.57 mV with the launch from dclk. No limit separates it from the clean netlist at
+every corner, and with the launch from dclk the clean netlist already fails. The first cut's 10.9 mV at
+ss_cold for this slip was measured on the hold bench before S7 followed p7. The patch has
+no [[fault]] entry in signoff/logeven.toml for this reason.
