@@ -21,8 +21,8 @@ the rest to the part of the step that follows the pair errors and to leakage ove
 ## Results
 
 Schematic netlist, `signoff sim signoff/logeven.toml exit --corner C --out build/exp/NAME`, reltol 1e-3 with
-KLU, one thread. The patched runs were made the same way in a copy of the project with
-tests/faults/use_mode_early.patch applied by `patch -p1`. Steps in mV, signed.
+KLU, one thread. The patched runs were made the same way in a copy of the project with that slip
+(described below) applied to spice/element_ctl.spice. Steps in mV, signed.
 
 Launched from dclk (commit "Exit bench: cal0 and d0 launched from dclk through kit flops"):
 
@@ -61,11 +61,10 @@ The clean netlist therefore fails exit_step at every corner, by 17 to 24 times. 
 phase 1 the mode change lands. hold and element_cal launch cal 3 ns after clk, as the first version of this
 deck did.
 
-## The planted fault
+## The slip planned as the switch-order fault
 
-tests/faults/use_mode_early.patch makes mu follow S3 at once, so the use connection is made with S3 in phase 1
-instead of in the next phase 2. It moves the step by 0.09 to 1.73 mV in either direction with the 3 ns launch,
-and raises it by 0.25 to 0.57 mV with the launch from dclk. No limit separates it from the clean netlist at
-every corner, and with the launch from dclk the clean netlist already fails. The first cut's 10.9 mV at
-ss_cold for this slip was measured on the hold bench before S7 followed p7. The patch has
-no [[fault]] entry in signoff/logeven.toml for this reason.
+A copy of element_ctl in which mu follows S3 at once, so the use connection is made with S3 in phase 1 instead
+of in the next phase 2, moves the step by 0.09 to 1.73 mV in either direction with the 3 ns launch, and raises
+it by 0.25 to 0.57 mV with the launch from dclk. No limit separates it from the clean netlist at every corner,
+and with the launch from dclk the clean netlist already fails. The first cut's 10.9 mV at ss_cold for this slip
+was measured on the hold bench before S7 followed p7. It is therefore not planted as a fault.
