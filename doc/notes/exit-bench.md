@@ -57,14 +57,35 @@ first phase 2 in use, h joins s and V_OC settles 23.9 mV above its last calibrat
 the same 23.9 mV. With the 3 ns launch S7 opened before p1, s ended phase 1 at 1.0 mV, and the step was 0.84
 mV.
 
-The clean netlist therefore fails exit_step at every corner, by 17 to 24 times. The step depends on where in
-phase 1 the mode change lands. hold and element_cal launch cal 3 ns after clk, as the first version of this
-deck did.
+The netlist of that time therefore failed exit_step at every corner, by 17 to 24 times. The step depended on
+where in phase 1 the mode change landed, and hold and element_cal, which launch cal 3 ns after clk, did not
+see it.
 
-## The slip planned as the switch-order fault
+## Fix
 
-A copy of element_ctl in which mu follows S3 at once, so the use connection is made with S3 in phase 1 instead
-of in the next phase 2, moves the step by 0.09 to 1.73 mV in either direction with the 3 ns launch, and raises
-it by 0.25 to 0.57 mV with the launch from dclk. No limit separates it from the clean netlist at every corner,
-and with the launch from dclk the clean netlist already fails. The first cut's 10.9 mV at ss_cold for this slip
-was measured on the hold bench before S7 followed p7. It is therefore not planted as a fault.
+element_ctl now gates S7 with k7, a latch on s6b that is transparent while p1 is low and holds while p1 is
+high. In calibration s6b is high throughout, so S7 still follows p7. A cal change in phase 1 reaches S7 only
+when p1 falls, which is where p7 opens S7 in every calibration cycle, so s ends its last phase 1 settled and
+the use connection starts from it.
+
+| Corner | Before the latch (dclk launch) | With the latch | S7 past the latch (planted fault) |
+|---|---|---|---|
+| tt | +17.525 | -0.325 | +17.520 |
+| ss_cold | +23.881 | -0.102 | +24.514 |
+| ff_hot | +18.470 | -0.157 | +18.385 |
+
+Steps in mV, signed, schematic, `signoff sim signoff/logeven.toml exit --corner C`. V_OC at the last
+calibration cycle reads the same with and without the latch (189.0, 177.2 and 183.1 mV differential), so the
+calibration itself is unchanged.
+
+## The planted fault
+
+tests/faults/s7_early_exit.patch feeds S7's gate with s6b straight, past the latch. It restores the step of
+17.5 to 24.5 mV (the last column above, run in a copy of the project with the patch applied), and the fault
+s7_early_exit in signoff/logeven.toml expects spec:exit_step to fail.
+
+A copy of element_ctl in which mu follows S3 at once, the slip first planned as this fault, moved the step by
+0.09 to 1.73 mV in either direction with the 3 ns launch and by 0.25 to 0.57 mV with the launch from dclk,
+on the netlist before the latch. No limit separates it from the clean netlist at every corner, so it is not
+planted. The first cut's 10.9 mV at ss_cold for this slip was measured on the hold bench before S7 followed
+p7.
