@@ -50,7 +50,7 @@ gmid:
 	python3 tools/gmid.py
 
 convergence: all
-	$(SIGNOFF) sim signoff/logeven.toml element_cal --corner tt -D reltol=1e-6 -D trtol=1 --out build/convergence
+	$(SIGNOFF) sim signoff/logeven.toml element_cal --corner tt -D reltol=1e-6 -D trtol=1 -D chgtol=1e-14 --out build/convergence
 
 clean:
 	rm -rf build
