@@ -24,14 +24,72 @@ What we learned:
 - abstol 1e-10 changes nothing: the current test does not set the iteration count.
 - Neither is worth a change to every bench's step. CI keeps reltol 1e-3, trtol 7, KLU and the 0.5 ns step.
 
-The cost per cycle is therefore where the first cut left it, and the goal of 0.4 of it stays open. The levers
-not tried yet are the bench structure (fewer cycles where a row needs fewer) and fewer breakpoints per cycle
-(each stimulus edge and each clock corner restarts the integration at order one).
+## Where the points go
+
+A 20-cycle copy of each deck, with `rusage all` after `run` and the time vector written out, shows where a cycle's
+points fall (tt, schematic):
+
+| Bench | Points a cycle | Newton iterations a point | Time an iteration |
+|---|---|---|---|
+| element_cal (two elements and the rig) | 176 | 5.2 | 3.0 ms |
+| dac (whole circuit, sequencer in Icarus) | 438 | 5.2 | 12.4 ms |
+| ripple (three copies of the core) | 541 | 5.3 | 37.6 ms |
+
+In element_cal, about 80 of the 176 points are the 0.5 ns step through the quiet parts of each phase, at two
+iterations each. The rest crowd into the first 5 ns after each clock edge, where the gates of clkgen and
+element_ctl switch one after another. dac has twice as many points there, because the sequencer's outputs, the
+element logic and eight elements switch at slightly different times.
+
+## Charge tolerance
+
+ngspice lets a device's charge set the time step down to chgtol (1e-14 C by default). The switch logic's gate
+charges are of that size, so they were setting the step at every edge. The first 12 cycles of dac at tt, with
+one option changed at a time (five to six runs at once, so only the counts compare):
+
+| Option | Accepted | Rejected | Iterations | Analysis (s) |
+|---|---|---|---|---|
+| none (reltol 1e-3, trtol 7) | 5,199 | 1,931 | 27,097 | 330 |
+| trtol 20 | 5,199 | 1,931 | 27,097 | 349 |
+| vntol 1e-4 | 5,199 | 1,929 | 25,578 | 332 |
+| abstol 1e-9, vntol 1e-4 | 5,189 | 1,926 | 24,855 | 327 |
+| reltol 2e-3 | 3,914 | 1,293 | 20,474 | 272 |
+| chgtol 1e-13 | 3,035 | 834 | 16,881 | 217 |
+| chgtol 1e-12 | 1,726 | 227 | 9,782 | 136 |
+
+Both configurations now run chgtol 1e-13. The MIM capacitors that carry the measured charges hold more than
+0.1 pC, so their truncation error is still held to reltol. chgtol 1e-12 loosens them too, and it moved element_cal's
+settling time by 0.8 ns at tt, so it was not taken. The whole dac run with chgtol 1e-13 took about 55 CPU-minutes a
+corner with 9 to 11 runs on the 8 cores. The profile above puts it near 78 at the old setting. INL read 0.0092,
+0.0078 and 0.0120 % FS at tt, ss_cold and ff_hot (schematic, before the S7 exit latch). The known-answer twin built 0.03 % high reads
+0.02999 % (tests/test_twin.py).
+
+The cost per cycle is now about 0.65 of the first cut's, short of the 0.4 aimed at. The levers not tried yet are
+the bench structure (fewer cycles where a row needs fewer) and fewer events a cycle in dac.
 
 ## Tolerance check
 
-On the first cut the pair at tt read 0.01424 % (reltol 1e-3) and 0.01596 % (reltol 1e-4), a difference of
-0.0017 % of Q_u, inside the tenth of the limit (0.003 %) that the CI tolerance may cost. The same pair on the
-netlist with S7 held open early in phase 2, at tt and at ss, 1.71 V and 105 C, was started but stopped after
-57 CPU-minutes each, unfinished, to free the machine for a whole CI run. A reltol 1e-4 run of element_cal takes
-about three times the CPU of one at 1e-3. The check on the current netlist is therefore still open.
+The CI tolerance may cost at most a tenth of the residual's limit (0.003 % of Q_u) against a run at reltol 1e-4.
+element_cal on the schematic with the S7 change of the R12 fix, before the S7 exit latch, one run each
+(`signoff sim` through a scratch configuration, -D reltol=1e-4 for the reference, -D solver="klu chgtol=..."
+for the others):
+
+| Corner | Setting | Residual (% of Q_u) | Pole | Settled within 1 mV (ns) |
+|---|---|---|---|---|
+| tt | reltol 1e-4 | 0.00361 | 0.97424 | 7.33 |
+| tt | reltol 1e-3 | 0.00253 | 0.97423 | 7.16 |
+| tt | reltol 1e-3, chgtol 1e-13 | 0.00212 | 0.97429 | 7.60 |
+| tt | reltol 1e-3, chgtol 1e-12 | 0.00217 | 0.97417 | 8.15 |
+| ff_hot | reltol 1e-4 | 0.00533 | 0.97528 | 6.82 |
+| ff_hot | reltol 1e-3 | 0.00446 | 0.97535 | 7.17 |
+| ff_hot | reltol 1e-3, chgtol 1e-13 | 0.00254 | 0.97522 | 6.71 |
+| ss, 1.71 V, 105 C | reltol 1e-4 | 0.00439 | 0.97503 | 9.66 |
+| ss, 1.71 V, 105 C | reltol 1e-3, chgtol 1e-13 | 0.00324 | 0.97498 | 7.98 |
+
+The CI setting reads the residual 0.0011 to 0.0028 % of Q_u below the reference, inside the tenth of the limit
+but always on the low side, and at ff_hot close to that tenth. A residual row with less than 0.003 % of margin
+would need its own run at reltol 1e-4. The settling time moves by up to 1.7 ns (slow-hot, reading short), so
+the settle row is held to its 12 ns with that in mind. The reltol 1e-4 runs took 65 to 75 CPU-minutes each with
+eight to eleven runs on the machine. The kick figure (the largest departure of V_OC in phase 2) changes sign
+between these settings: it is the peak of a spike a few tens of ps wide, and no row reads it.
+
+On the first cut the tt pair read 0.01424 % (reltol 1e-3) and 0.01596 % (reltol 1e-4).
