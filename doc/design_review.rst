@@ -164,8 +164,9 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
    * - R15
      - CI took 68 minutes at landing.
      - serious
-     - Open. The step settings were measured (note *Simulation cost of element_cal*); the cost per cycle is
-       not yet at 0.4 of the first cut's.
+     - Partly. chgtol 1e-13 in both configurations: the gate charges of the switch logic no longer set the
+       time step, and the whole-circuit bench needs 38% fewer iterations. The cost per cycle is about 0.65 of
+       the first cut's, not yet 0.4 (note *Simulation cost of element_cal*).
      - CI time printed by ``.ci/run``
    * - R16
      - ``tools/mismatch.py`` kept its own copy of device sizes, and set delvto outright, which wiped the
@@ -187,8 +188,11 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
    * - R19
      - A late S6 or S7 against S4 and S5 is common mode in this cell and would not be caught.
      - serious
-     - Open. The planted fault will be the use mode following S3 at once, aimed at a short exit bench.
-     - pending fault_switch_order
+     - The use mode following S3 at once moves the exit step by under 2 mV either way, so no limit
+       separates it. The exit bench found a slip this cell is sensitive to (X5), and the planted fault
+       ``s7_early_exit`` is S7 taken past its exit latch: 17.5 to 24.5 mV against the row's 1 mV
+       (note *Exit bench: the step of V_OC on leaving calibration*).
+     - ``exit`` at every corner, row exit_step, fault s7_early_exit
    * - R22
      - Extraction renumbers devices, so alter lines on schematic names void hold and ripple.
      - serious
@@ -205,7 +209,8 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
    * - R24
      - The simulator settings were checked only at tt.
      - moderate
-     - The reltol 1e-4 check is run at tt and at ss, 1.71 V and 105 C.
+     - element_cal at reltol 1e-4 at tt, ff_hot and ss, 1.71 V and 105 C. The CI setting reads the
+       residual 0.0011 to 0.0028% of Q_u lower, inside the tenth of the limit.
      - note *Simulation cost of element_cal*
    * - R25
      - The element's port wire estimates would leave with the drawing.
@@ -240,3 +245,12 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
      - serious
      - Open: the settling row catches it on the extracted element.
      - signoff/element.toml, row settle
+   * - X5
+     - The sequencer changes cal from dclk, 2.3 to 2.9 ns into phase 1. There S7 opened while the
+       integrator input still settled from the phase-1 kick, and V_OC stepped by 17.5, 23.9 and 18.5 mV at
+       tt, ss_cold and ff_hot on leaving calibration. hold and element_cal launch cal before phase 1 and
+       did not see it.
+     - serious
+     - S7 leaves calibration through a latch on s6b that holds while p1 is high, so it opens at the end
+       of phase 1 as in every calibration cycle: 0.33, 0.10 and 0.16 mV.
+     - ``exit`` (cal from kit flops on dclk), row exit_step, fault s7_early_exit

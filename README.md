@@ -11,10 +11,10 @@ DAC with Robust Analog Background Calibration* (Cao and Yan), Sections II and II
 ## Specification and results
 
 The element is drawn (`layout/element.py`, picture in `doc/layout.png`), checked and extracted. Two
-configurations judge the design. `signoff/element.toml` holds the specification's first row on the extracted
-element, with every other cell schematic. `signoff/logeven.toml` holds every row on the schematic for now,
-because the hold and ripple benches still set their fixed pair errors by schematic device names. Nothing here
-comes from a model.
+configurations judge the design. `signoff/element.toml` holds the specification's first row and the settling row
+on the extracted element, which is its only listed cell; the bench takes the cells around it from its own
+includes. `signoff/logeven.toml` holds every row on the schematic for now, because the hold and ripple benches
+still set their fixed pair errors by schematic device names. Nothing here comes from a model.
 
 Unless a cell says otherwise, every figure was printed by the whole `.ci/run` on a clean clone of commit 8382bdd
 (reltol 1e-3 with KLU). The commits after it change comments, the pending list and this file only.
