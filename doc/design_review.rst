@@ -243,7 +243,10 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
      - The drawn element: V_OC carries 143 fF of wiring against the schematic's 10 fF estimate, and
        the residual at tt rose from 0.0027 to 0.0156% of Q_u with V_OC ringing after the C_CAL kick.
      - serious
-     - Open: the settling row catches it on the extracted element.
+     - Open. The hold loop keeps 86 to 90 deg on the extracted element; the ringing is the top-plate
+       node's swing, because the switch rows' control lines carry 37 to 57 fF of wiring where
+       element_ctl was sized for 30 fF and the plate edges come late against C_REF's (note *Element: the
+       drawn element's late plate edges*). A wider track pitch was tried and not kept.
      - signoff/element.toml, row settle
    * - X5
      - The sequencer changes cal from dclk, 2.3 to 2.9 ns into phase 1. There S7 opened while the
