@@ -117,12 +117,11 @@ SIGNOFF PASS is signed off.
 `doc/gmid/`, and `make convergence` runs element_cal at tt with reltol 1e-6 and trtol 1.
 
 CI runs every bench of `signoff/logeven.toml` at tt, ss_cold and ff_hot, the three mismatch seeds, the 40 MHz
-stretch point and the crossed-corner stability rows, and beside it `signoff/element.toml`: DRC, LVS and
-extraction of the drawn element, element_cal on the extracted element at the three corners, and the planted
-layout fault. `.ci/run` prints its own time. The two configurations run side by side. On the 8-core machine of this project the whole run of commit 8382bdd
-had passed 85 minutes with the dac, ripple and 40 MHz runs still going, so it takes about 95 to 100 minutes. That
-is inside the 120-minute limit but far over the 60 we aim at. The cost per cycle of the long benches is the next
-step (note *Simulation cost of element_cal*).
+stretch point, the crossed-corner stability rows and the exit bench with its planted fault (S7 past its exit
+latch), and beside it `signoff/element.toml`: DRC, LVS and extraction of the drawn element, element_cal on the
+extracted element at the three corners, and the planted layout fault. `.ci/run` prints its own time. The two
+configurations run side by side. Every transient runs at reltol 1e-3 and chgtol 1e-13 with KLU; the reltol 1e-4
+check of that setting is in the note *Simulation cost of element_cal*.
 
 ## Folders
 
