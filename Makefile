@@ -28,8 +28,10 @@ build/element.gds: layout/element.py
 	python3 layout/element.py $@
 
 # TESTS
+# The tests' own simulation runs beside the configurations, whose last runs leave cores idle.
 test: all
-	$(MAKE) signoff pytest pending
+	@$(MAKE) --no-print-directory -j 2 --output-sync=target signoff pytest
+	@$(MAKE) --no-print-directory pending
 
 # The configurations share no runs, so they run side by side; each prints its log when it ends.
 signoff: all
