@@ -8,6 +8,10 @@ Logeven element calibration: residual charge error and per-sample pole
 .param T={period_ns*1n}
 .param err0=0.01 err1=0
 .include rig.inc
+* ngspice's default charge tolerance, because this bench reads held charge across an exit from
+* calibration: with the configurations' 1e-13 the exit step of an element with pair errors read
+* -10.9 mV at ff_hot, where 1e-14 reads +0.09 mV (note: simulation cost of element_cal)
+.option chgtol=1e-14
 .include pair.inc
 .include stim/element_cal.inc
 

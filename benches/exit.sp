@@ -6,6 +6,10 @@ Logeven exit: step of V_OC when an element leaves calibration
 .param period_ns=50
 .param T={period_ns*1n}
 .include rig.inc
+* ngspice's default charge tolerance, because this bench reads held charge across an exit from
+* calibration: with the configurations' 1e-13 the exit step of an element with pair errors read
+* -10.9 mV at ff_hot, where 1e-14 reads +0.09 mV (note: simulation cost of element_cal)
+.option chgtol=1e-14
 .include stim/exit.inc
 
 * LAUNCH FROM DCLK

@@ -165,7 +165,8 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
      - CI took 68 minutes at landing.
      - serious
      - Partly. chgtol 1e-13 in both configurations: the gate charges of the switch logic no longer set the
-       time step, and the whole-circuit bench needs 38% fewer iterations. The cost per cycle is about 0.65 of
+       time step, and the whole-circuit bench needs 38% fewer iterations. element_cal, hold and exit keep
+       the default, because the setting moved an exit step by 11 mV at ff_hot. The cost per cycle is about 0.65 of
        the first cut's, not yet 0.4 (note *Simulation cost of element_cal*).
      - CI time printed by ``.ci/run``
    * - R16
@@ -210,7 +211,7 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
      - The simulator settings were checked only at tt.
      - moderate
      - element_cal at reltol 1e-4 at tt, ff_hot and ss, 1.71 V and 105 C. The CI setting reads the
-       residual 0.0011 to 0.0028% of Q_u lower, inside the tenth of the limit.
+       residual up to 0.0011% of Q_u lower, inside the tenth of the limit.
      - note *Simulation cost of element_cal*
    * - R25
      - The element's port wire estimates would leave with the drawing.

@@ -76,7 +76,7 @@ The last line of `signoff run` decides: only SIGNOFF PASS is signed off. Everyth
 | Cell | File | Contents |
 |---|---|---|
 | element | spice/element.spice, spice/otacal.spice, layout/element.py (drawn) | OTA_CAL (PMOS-input folded cascode, triode-replica CM), C_HOLD 1 pF, C_OS 0.5 pF, C_F 0.2 pF, every switch of one element |
-| element_ctl | spice/element_ctl.spice | switch logic with break-before-make mode changes; S7 follows p7 in calibration |
+| element_ctl | spice/element_ctl.spice | switch logic with break-before-make mode changes; S7 follows p7 in calibration and leaves it through a latch that holds in phase 1 |
 | element_caps | spice/element_caps.spice | C_DAC 300 fF and C_CAL 27 fF per side; `err` builds C_DAC high |
 | calref | spice/calref.spice | C_REF 300 fF per side, its bottom-plate switches, S8 and the calibration bus |
 | sumamp | spice/sumamp.spice | summing integrator, C_INT 3 pF per side, S1 and S2 |

@@ -56,14 +56,25 @@ one option changed at a time (five to six runs at once, so only the counts compa
 | chgtol 1e-13 | 3,035 | 834 | 16,881 | 217 |
 | chgtol 1e-12 | 1,726 | 227 | 9,782 | 136 |
 
-Both configurations now run chgtol 1e-13. The MIM capacitors that carry the measured charges hold more than
+Both configurations run chgtol 1e-13, with the exceptions below. The MIM capacitors that carry the measured charges hold more than
 0.1 pC, so their truncation error is still held to reltol. chgtol 1e-12 loosens them too, and it moved element_cal's
 settling time by 0.8 ns at tt, so it was not taken. The whole dac run with chgtol 1e-13 took about 55 CPU-minutes a
 corner with 9 to 11 runs on the 8 cores. The profile above puts it near 78 at the old setting. INL read 0.0092,
 0.0078 and 0.0120 % FS at tt, ss_cold and ff_hot (schematic, before the S7 exit latch). The known-answer twin built 0.03 % high reads
 0.02999 % (tests/test_twin.py).
 
-The cost per cycle is now about 0.65 of the first cut's, short of the 0.4 aimed at. The levers not tried yet are
+The setting is not safe where a bench reads held charge across an exit from calibration. A short copy of the
+hold bench at ff_hot (the element with its pair errors, the p half leakier, read for 40 cycles after it leaves
+calibration) gave an exit step of -10.92 mV with chgtol 1e-13 and +0.094 mV with the default, and -3.67 mV
+with chgtol 1e-13 on the netlist before the S7 exit latch. The step forms in the first cycle in use and then
+stays flat, so it is the exit transient taken with too long a step, not leakage. The whole CI run with chgtol
+1e-13 everywhere read hold at 10.946 mV at ff_hot for the same reason. element_cal, hold and exit therefore
+set `.option chgtol=1e-14` in their decks, which overrides the configuration's line (the short hold copy with
+that line read +0.094 mV again). element_cal gained almost nothing from the setting anyway (about 20
+CPU-minutes a run against 22), and its residual includes both elements' exits. The setting stays for dac,
+ripple, range and startup.
+
+The cost per cycle of the whole-circuit benches is now about 0.65 of the first cut's, short of the 0.4 aimed at. The levers not tried yet are
 the bench structure (fewer cycles where a row needs fewer) and fewer events a cycle in dac.
 
 ## Tolerance check
@@ -85,10 +96,11 @@ for the others):
 | ss, 1.71 V, 105 C | reltol 1e-4 | 0.00439 | 0.97503 | 9.66 |
 | ss, 1.71 V, 105 C | reltol 1e-3, chgtol 1e-13 | 0.00324 | 0.97498 | 7.98 |
 
-The CI setting reads the residual 0.0011 to 0.0028 % of Q_u below the reference, inside the tenth of the limit
-but always on the low side, and at ff_hot close to that tenth. A residual row with less than 0.003 % of margin
-would need its own run at reltol 1e-4. The settling time moves by up to 1.7 ns (slow-hot, reading short), so
-the settle row is held to its 12 ns with that in mind. The reltol 1e-4 runs took 65 to 75 CPU-minutes each with
+element_cal in CI runs at reltol 1e-3 with the default chgtol (see above). That setting reads the residual
+0.0011 % of Q_u below the reference at tt and 0.0009 % at ff_hot, inside the tenth of the limit; at slow-hot the
+same setting read 0.0044 % (design note: the residual followed the correction), level with it. chgtol 1e-13 read 0.0011 to 0.0028 %
+below the reference, always on the low side and at ff_hot close to that tenth, and its settling time moved by
+up to 1.7 ns (slow-hot, reading short). The reltol 1e-4 runs took 65 to 75 CPU-minutes each with
 eight to eleven runs on the machine. The kick figure (the largest departure of V_OC in phase 2) changes sign
 between these settings: it is the peak of a spike a few tens of ps wide, and no row reads it.
 
