@@ -7,9 +7,7 @@ Logeven residual measurement: uncalibrated twin built 0.03% high
 .param T={period_ns*1n}
 .param err0=0.0003 err1=0
 .include ../../benches/rig.inc
-* ngspice's default charge tolerance, because this bench reads held charge across an exit from
-* calibration: with the configurations' 1e-13 the exit step of an element with pair errors read
-* -10.9 mV at ff_hot, where 1e-14 reads +0.09 mV (note: simulation cost of element_cal)
+* the charge tolerance of benches/element_cal.sp, whose measurement this case checks
 .option chgtol=1e-14
 .include ../../benches/pair.inc
 .include ../../benches/stim/element_cal_twin.inc
