@@ -4,8 +4,8 @@ In calibration phase 2 the element's C_DAC bottom plates and C_REF's step in opp
 top-plate node (the top plates, C_REF and the calibration input, joined by S4 and S5), and the C_CAL plate moves
 from vcm to V_OC. While S7 is open the amplifier sits in its hold connection and V_OC returns to its held value.
 When p7 closes S7, the integrating connection takes whatever difference is left between s and the top-plate node.
-That tail decays with a time constant near 5 ns, so every millivolt left on s at that moment shows on V_OC well
-past 12 ns.
+That tail decays with a time constant near 5 ns on the schematic and near 7 ns on the extracted element at
+ff_hot, so every millivolt left on s at that moment shows on V_OC well past 12 ns.
 
 On the extracted element V_OC left its 1 mV band only 12.7 to 13.9 ns after the clock fell, where the schematic
 took 6.3 to 7.2 ns, and the residual rose to 0.041 % of Q_u at ff_hot.
@@ -73,10 +73,81 @@ was made and run. The control lines carried 25 to 34 fF instead of 37 to 57 fF, 
 290.6 x 87.5 um to 290.6 x 123.7 um. DRC and LVS stayed clean, and the input pair kept its ABBAABBA order with
 dummies. The short bench reads 11.2 to 11.6 ns at tt, 9.7 to 10.2 ns at ss_cold and 12.7 to 13.0 ns at ff_hot.
 
+## Plate order and a later p7, tried and not kept
+
+We changed element_ctl and clkgen together, since each alone left ff_hot short:
+
+- Phase 2 of each side is made inside element_ctl (bd = p2 and d, bx = p2 and not d) and starts the bottom-plate
+  gates directly. Before, the bottom plates waited for cdb and cd, which are lines of the drawn element, so four
+  loaded lines lay between p2 and the plates.
+- The C_CAL plate switches to V_OC only after its side's bottom-plate line has risen (cdb = not (bd and dlo),
+  cxb = not (bx and dhi)). During the top-plate swing the plate floats and follows it, and the swing no longer
+  reaches V_OC.
+- The dhi and dlo drivers are 3/4 um and the phase-2 pull-downs of dhib and dlob 2.5 um, for the 57 fF that each
+  of these lines carries as drawn.
+- clkgen's p7 delay chain is three stages at l = 2.5 um or 3 um instead of 2 um.
+
+The patches are not committed. We ran them on the short bench described above, with a copy of the bench that
+also saves s, the top plates, the C_CAL plates and the plate lines. Edge times are from p2's rising edge at half
+the supply, to cd at half the supply and to bp crossing 0.9 V. s at p7 is the differential integrator
+input when S7 closes, in cycle 8. The twin's data toggled every cycle in the runs marked (t) and stayed high in
+the others.
+
+| Change (extracted, ff_hot unless noted) | bp edge (ns) | cd edge (ns) | Top-plate swing (V) | s at p7 (mV) | Settle, cycle 9 (ns) |
+|---|---|---|---|---|---|
+| none | 1.04 | 0.34 | 0.97 | -7.7 | 14.35 |
+| none, schematic | 0.25 | 0.00 | 0.51 | -0.8 | 7.27 |
+| plate order (C_CAL plate after the bottom-plate line) | 0.67 | 0.76 | 0.63 | -4.9 | 12.34 |
+| and the stronger plate drivers | 0.37 | 0.43 | 0.21 | -4.6 | 12.13 |
+| plate order, p7 at l = 2.5 um | 0.67 | 0.76 | 0.63 | -2.6 | 10.43 |
+| plate order, p7 at l = 3 um | 0.67 | 0.76 | 0.64 | -1.0 | 11.00 |
+| plate order, drivers, p7 at l = 2.5 um | 0.37 | 0.44 | 0.20 | -2.1 | 9.45 |
+| the same at tt (t) | 0.59 | 0.69 | 0.49 | -1.0 | 9.61 |
+| the same at ss_cold (t) | 0.77 | 0.77 | 0.42 | -0.3 | 9.72 |
+| plate order, drivers, p7 at l = 3 um (t) | 0.34 | 0.49 | 0.27 | -1.0 | 10.49 |
+| the same at ss_cold (t) | 0.75 | 0.75 | 0.43 | 0.0 | 9.70 |
+
+From p2 to p7 the chain takes 3.6, 4.1 and 4.7 ns at ff_hot, tt and ss_cold at l = 2 um, 5.5, 6.0 and 7.1 ns at
+2.5 um, and 7.4 and 10.0 ns at 3 um (ff_hot and ss_cold). The plate order alone gives back 2 ns at ff_hot. What
+remains is the C_CAL plate's own step from vcm to V_OC. It pulls V_OC down by about 30 mV at ff_hot, and the
+extracted hold connection recovers from it with a time constant of 2 to 2.5 ns, so S7 must wait for it.
+
+With both changes the full runs (table below) met the settling row at every corner, 9.2 to 10.0 ns, and the
+residual at tt and ss_cold. At ff_hot the residual read 0.0362 % with l = 2.5 um and 0.0324 % with l = 3 um,
+still over 0.03 %. We kept neither.
+
+## The residual at ff_hot
+
+Whatever the integrator has not taken from the top plates when Sh opens at the end of phase 2 is cleared by S8
+in phase 1, and the loop makes up for it with V_OC (note: the residual was the settling tail of OTA_CAL). Only
+the part that follows V_OC survives the twin, which calibrates near 0 V. We fitted s over the last 10 ns of phase
+2 of the short bench (cycle 8, extracted, ff_hot) to a constant and an exponential, and took what was left of
+the exponential when p2 fell. The element 1 % high starts from 200 mV, the twin from 0 V with err0 = 0.
+
+| Circuit | Element 1 % high (uV) | Twin (uV) | Difference (uV) | Residual, full run (%) |
+|---|---|---|---|---|
+| before | -150 | -52 | -98 | 0.0409 |
+| plate order, drivers, p7 at l = 2.5 um | -55 | +8 | -63 | 0.0362 |
+| plate order, drivers, p7 at l = 3 um | -23 | +11 | -34 | 0.0324 |
+| before, schematic | -12 | | | 0.0045 |
+
+The time constant of the fitted tail is 6.8 to 7.6 ns on the extracted element and 5.4 to 5.6 ns on the
+schematic. The three extracted residuals lie on one line, 0.013 % for every 100 uV of difference, which meets
+zero difference at about 0.028 %. So the late plate edges account for about 0.013 % of the 0.041 % at ff_hot,
+and the fixes above remove most of that part. The rest is not the phase-2 tail, and it is not cured by timing.
+
+One more difference follows V_OC and shows only in calibration. In phase 1 the C_F connection holds V_OC lower
+than at the end of the phase 2 before it. On the extracted element at ff_hot V_OC drops by 2.3 mV from 200 mV and
+by 0.47 mV from 0 V, with or without the changes above. The schematic drops by 0.33 mV from 204 mV, and out of
+calibration the two phases differ by 0.06 mV (element 0 in use in the full run). We have not yet shown that this
+drop sets the residual.
+
 ## Runs of element_cal
 
-Full runs of the configuration's bench (`signoff sim signoff/element.toml element_cal --corner CORNER`, the
-element extracted from build/element.gds, every other cell schematic):
+Full runs of the configuration's bench (`signoff sim signoff/element.toml element_cal --corner CORNER -j 1`, the
+element extracted from build/element.gds, every other cell schematic). The rows with a changed circuit ran with
+the patches of element_ctl and clkgen applied to the working copy. The ff_hot row at l = 2.5 um ran through a
+scratch copy of signoff/element.toml whose deck includes copies of the two changed cells with the same devices.
 
 | Corner | Element | Settle (ns) | Residual (% of Q_u) | Pole |
 |---|---|---|---|---|
@@ -89,9 +160,17 @@ element extracted from build/element.gds, every other cell schematic):
 | tt | extracted, 2 um gate pitch | 10.61 | 0.0149 | 0.9757 |
 | ss_cold | extracted, 2 um gate pitch | 10.09 | 0.0078 | 0.9749 |
 | ff_hot | extracted, 2 um gate pitch | 12.33 | 0.0518 | 0.9763 |
+| tt | extracted, plate order, drivers, p7 at l = 2.5 um | 9.64 | 0.0135 | 0.9762 |
+| ss_cold | extracted, plate order, drivers, p7 at l = 2.5 um | 9.69 | 0.0086 | 0.9755 |
+| ff_hot | extracted, plate order, drivers, p7 at l = 2.5 um (scratch copy) | 9.22 | 0.0362 | 0.9773 |
+| tt | extracted, plate order, drivers, p7 at l = 3 um | 9.83 | 0.0110 | 0.9770 |
+| ss_cold | extracted, plate order, drivers, p7 at l = 3 um | 9.69 | 0.0076 | 0.9769 |
+| ff_hot | extracted, plate order, drivers, p7 at l = 3 um | 10.05 | 0.0324 | 0.9781 |
 
 The "before" rows are those of the configuration's earlier runs (design note: the residual followed the
-correction). The schematic rows were not run again, since neither element.spice nor otacal.spice changed.
+correction). The schematic rows were not run again, since neither element.spice nor otacal.spice changed. With
+the changed element_ctl and clkgen, element_cal on the schematic, the exit bench and stab_cal were not run,
+because no version met the residual at ff_hot.
 
 With that drawing the settling row was met at tt and ss_cold, and at ff_hot it was 1.5 ns shorter but still over 12 ns. The residual at
 ff_hot went the other way, from 0.0409 to 0.0518 % of Q_u. At the settle cycle V_OC is inside 1 mV from 12.3 ns
@@ -102,9 +181,11 @@ still miss at ff_hot and the cell would grow by 41 %.
 
 ## What is left
 
-A wider pitch removes the part of the delay that the layout controls. The rest is element_ctl's drive against
-a load that it was not sized for, and at ff_hot p7 closes S7 only 3.8 ns into phase 2. element_ctl could close cd
-only after the bottom plates have moved, so that the top-plate swing meets a floating C_CAL plate, or drive the
-plate lines harder. Alternatively p7 could come later, which the pole must then be checked against. Both change
-cells outside the element and every schematic bench with them. The residual at ff_hot needs its own cause found
-before either.
+The settling row can be met by timing alone. The C_CAL plate must switch after the bottom plates, their lines
+need drivers for the wiring they carry, and p7 must come about 2 ns later at ff_hot. Those changes touch every
+bench of signoff/logeven.toml, so they wait until the residual at ff_hot is met with them.
+
+The residual at ff_hot needs its own cause. About 0.028 % of it is not explained by the phase-2 tail. The next runs
+should tell calibration from use. One is a use-only bench with element 0's V_OC set, to read the V_OC at which the
+element and its twin agree. Another is the phase-1 drop of V_OC against V_OC, with the capacitors of fp, fpm and
+gp, gn removed a group at a time as in the table above. The wider pitch's higher residual may have the same cause.
