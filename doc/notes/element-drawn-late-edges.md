@@ -136,6 +136,21 @@ schematic. The three extracted residuals lie on one line, 0.013 % for every 100 
 zero difference at about 0.028 %. So the late plate edges account for about 0.013 % of the 0.041 % at ff_hot,
 and the fixes above remove most of that part. The rest is not the phase-2 tail, and it is not cured by timing.
 
+To tell use from calibration we ran element_cal on a short schedule at ff_hot, before the changes above: no
+reset, each element calibrates for 12 cycles, element 0 from C_HOLD preloaded to 200 or 215 mV and the twin
+from 0 V, then the unit cycles and both windows (a scratch stimulus from tools/stimulus.py with a scratch copy of
+signoff/element.toml, `--schematic` for the schematic). The residual is linear in element 0's V_OC in use, so two
+runs give the V_OC at which the element and its twin agree.
+
+| Element | V_OC in use (mV) | Residual (%, signed) | Agreement at (mV) |
+|---|---|---|---|
+| extracted | 199.28 and 210.32 | +0.0489 and -0.0044 | 209.4 |
+| schematic | 201.96 and 213.17 | +0.0313 and -0.0222 | 208.5 |
+
+In use the drawn element needs within 0.9 mV (0.004 %) of the V_OC that the schematic needs, so the rest of the
+residual comes from calibration, which leaves the drawn element's V_OC too low. The twin's V_OC after 12 cycles
+is not its converged value, so these figures compare the two netlists and do not predict the full runs.
+
 One more difference follows V_OC and shows only in calibration. In phase 1 the C_F connection holds V_OC lower
 than at the end of the phase 2 before it. On the extracted element at ff_hot V_OC drops by 2.3 mV from 200 mV and
 by 0.47 mV from 0 V, with or without the changes above. The schematic drops by 0.33 mV from 204 mV, and out of
@@ -181,11 +196,15 @@ still miss at ff_hot and the cell would grow by 41 %.
 
 ## What is left
 
-The settling row can be met by timing alone. The C_CAL plate must switch after the bottom plates, their lines
-need drivers for the wiring they carry, and p7 must come about 2 ns later at ff_hot. Those changes touch every
-bench of signoff/logeven.toml, so they wait until the residual at ff_hot is met with them.
+The settling row can be met by timing alone. The C_CAL plate must switch after the bottom plates, their lines need
+drivers for the wiring they carry, and p7 must come about 2 ns later at ff_hot. Those changes touch every bench of
+signoff/logeven.toml, so they wait until the residual at ff_hot is met with them. Note that with them the extracted
+element's V_OC stepped by -2.2 mV (l = 2.5 um) and -2.5 mV (l = 3 um) at tt on leaving calibration in the full runs
+(end of phase 2 of cycle 259 against the mean of cycles 262 to 265), against -0.03 to -0.09 mV at ff_hot and -0.07
+to -0.08 mV at ss_cold. The exit bench must be run with them, and on the extracted element before them, which has
+not been done.
 
-The residual at ff_hot needs its own cause. About 0.028 % of it is not explained by the phase-2 tail. The next runs
-should tell calibration from use. One is a use-only bench with element 0's V_OC set, to read the V_OC at which the
-element and its twin agree. Another is the phase-1 drop of V_OC against V_OC, with the capacitors of fp, fpm and
-gp, gn removed a group at a time as in the table above. The wider pitch's higher residual may have the same cause.
+The residual at ff_hot needs its own cause. About 0.028 % of it is not explained by the phase-2 tail, and it
+lies in calibration. The next run should read the phase-1 drop of V_OC against V_OC with the capacitors of fp,
+fpm and gp, gn removed a group at a time, as in the table of removed capacitors. The wider pitch's higher
+residual may have the same cause.
