@@ -119,3 +119,31 @@ def test_project_pairs_match_in_size(cell):
     for p_device, n_device in found:
         assert (p_device.model, p_device.w, p_device.l, p_device.nf) == \
             (n_device.model, n_device.w, n_device.l, n_device.nf)
+
+
+# GROUP RUNS
+def test_groups_split_the_element_pairs():
+    groups = mismatch.group_pairs()
+    named = [pair for name, found in groups.items() if name not in ("ota_inner", "drivers") for pair in found]
+    assert len(named) == len(set(named)) == len(mismatch.cell_pairs("element"))
+    assert {(p.path, n.path) for p, n in groups["s7"]} == {("xs7p.xn", "xs7n.xn"), ("xs7p.xp", "xs7n.xp")}
+    assert ("xota.xms1", "xota.xms2") in {(p.path, n.path) for p, n in groups["ota_inner"]}
+    assert all(p.path != "xota.xm1" for p, _ in groups["ota_inner"])
+
+
+def test_group_file_scales_each_group_alone(tmp_path):
+    target = tmp_path / "groups.inc"
+    mismatch.write_groups(target)
+    text = target.read_text()
+    assert ".param pair_bottom=0 " in text and ".csparam pair_drivers={pair_drivers}" in text
+    driver = [line for line in text.splitlines() if "xe0.xctl.xm55." in line]
+    assert driver and all(line.endswith("*pair_drivers}") for line in driver)
+    switch = [line for line in text.splitlines() if ".xs7n.xn." in line and "[delvto]" in line]
+    assert len(switch) == 1 and re.search(r"\+0\.\d+\*pair_s7\}$", switch[0])
+
+
+def test_groups_fail_without_element_ctl(tmp_path):
+    for name in ("element.spice", "otacal.spice"):
+        (tmp_path / name).write_text((mismatch.SPICE / name).read_text())
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.group_pairs(tmp_path)

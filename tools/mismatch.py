@@ -14,7 +14,12 @@ same model and size joined in the same way to the second. The p half gets the lo
 magnitude and the higher current factor, so it leaks and conducts more than the n half. The hold
 bench reverses every pair when its parameter leak_side is -1.
 
+With --groups it writes instead one include for element 0 of element_cal, with every switch group of the
+integrator island and the OTA_CAL pairs under a multiplier of its own (pair_GROUP, 0 unless set), for the
+fixed pair runs that rank the groups' share of the residual.
+
 Usage: python3 tools/mismatch.py FOLDER
+       python3 tools/mismatch.py --groups FILE
 """
 
 import ast
@@ -397,10 +402,67 @@ def main(folder, spice=SPICE):
         "calref and the summing amplifier's input pair", ripple))
 
 
+# GROUP RUNS
+# element instances by the start of their path; the OTA's inner pairs and element_ctl's plate drivers below
+GROUPS = {
+    "bottom": ("xbp", "xbn"),
+    "ccal": ("xcp", "xcn"),
+    "s3": ("xs3",),
+    "s45": ("xs4", "xs5"),
+    "s6": ("xs6",),
+    "s7": ("xs7",),
+    "sh": ("xsh",),
+    "cf_p1": ("xfpg", "xfng"),
+    "cf_other": ("xfpr", "xfnr", "xfpu", "xfnu", "xfpc", "xfnc", "xfpo", "xfno"),
+    "input": ("xota.xm1", "xota.xm2"),
+}
+OTA_INNER = [Rule("xota.foldn", "xota.foldp"), Rule("xota.srcn", "xota.srcp"), Rule("gp", "gn", "gate")]
+# The bottom-plate logic is not mirrored gate for gate, so the output drivers of the two halves are named.
+DRIVERS = [("xm55", "xm57"), ("xm56", "xm58"), ("xm36", "xm38"), ("xm37", "xm39")]
+
+
+def group_pairs(spice=SPICE):
+    element = cell_pairs("element", spice)
+    groups = {name: [pair for pair in element if pair[0].path.startswith(starts)]
+              for name, starts in GROUPS.items()}
+    files, _ = CELLS["element"]
+    devices = read_cell("element", [Path(spice) / name for name in files])
+    groups["ota_inner"] = [pair for pair in pairs(devices, OTA_INNER, "element")
+                           if pair not in groups["input"]]
+    control = {device.path: device for device in read_cell("element_ctl", [Path(spice) / "element_ctl.spice"])}
+    for p_name, n_name in DRIVERS:
+        p_device, n_device = control[p_name], control[n_name]
+        if (p_device.model, p_device.w, p_device.l) != (n_device.model, n_device.w, n_device.l):
+            raise NetlistError(f"element_ctl: {p_name} and {n_name} differ in size")
+    groups["drivers"] = [(control[p], control[n]) for p, n in DRIVERS]
+    for name, found in groups.items():
+        if not found:
+            raise NetlistError(f"group {name} has no pairs")
+    return groups
+
+
+def write_groups(path, spice=SPICE):
+    lines, names = [], []
+    for name, found in group_pairs(spice).items():
+        prefix = "xe0.xctl." if name == "drivers" else "xe0.xel."
+        names.append(f"pair_{name}")
+        lines += alter_lines(prefix, found, f"*pair_{name}")
+    text = (HEADER + "* element 0 of element_cal, 3 sigma on one switch group at a time (pair_GROUP=1 or -1)\n"
+            + ".param " + " ".join(f"{name}=0" for name in names) + "\n"
+            + "".join(f".csparam {name}={{{name}}}\n" for name in names)
+            + ".control\n" + "\n".join(lines) + "\n.endc\n")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    arguments = sys.argv[1:]
+    if len(arguments) not in (1, 2) or (len(arguments) == 2 and arguments[0] != "--groups"):
         sys.exit(__doc__)
     try:
-        main(sys.argv[1])
+        if len(arguments) == 2:
+            write_groups(arguments[1])
+        else:
+            main(arguments[0])
     except NetlistError as error:
         sys.exit(f"mismatch.py: {error}")
