@@ -151,23 +151,29 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
        0.03%.
      - serious
      - Partly. With the R12 fix the three CI seeds read 0.0023, 0.0199 and 0.0105% at tt (schematic).
-       The fixed pair runs of the remaining switch groups are not run yet.
+       Fixed 3 sigma pair runs of twelve groups at tt rank C_F's phase-1 gate (-0.0053%), Sh (+0.0034%)
+       and OTA_CAL's inner pairs (-0.0033%) first; the C_CAL plate switches, bottom-plate switches and
+       element_ctl's drivers move it by under 0.001% (note *Element: which switch groups set the
+       residual's spread over mismatch*). The largest is not removed yet.
      - residual_mc; pending mismatch_groups
    * - R14
      - Margins that extraction will eat (hold 1.906 mV at ff_hot, stability_cal 62.5 deg at ss_cold).
      - serious
      - ``element_cal`` prints V_OC's phase-2 kick and its settling time within 1 mV, held to 12 ns on
        the schematic and on the extracted element (row settle). The hold bench runs either sign of the
-       pair errors (parameter leak_side); both signs were run at every corner and the p half leakier
-       binds. The 1.6 mV and 65 deg margins are open.
+       pair errors (parameter leak_side). With the S7 exit latch the n half leakier reads 0.22, 0.523 and
+       0.192 mV at tt, ss_cold and ff_hot, and the p half leakier 0.131 mV at ff_hot, inside 1.6 mV. The
+       65 deg margin is open.
      - rows settle (both configurations); pending hold_margin, stability_cal_margin
    * - R15
      - CI took 68 minutes at landing.
      - serious
      - Partly. chgtol 1e-13 in both configurations: the gate charges of the switch logic no longer set the
        time step, and the whole-circuit bench needs 38% fewer iterations. element_cal, hold and exit keep
-       the default, because the setting moved an exit step by 11 mV at ff_hot. The cost per cycle is about 0.65 of
-       the first cut's, not yet 0.4 (note *Simulation cost of element_cal*).
+       the default, because the setting moved an exit step by 11 mV at ff_hot. dac and ripple then went to
+       chgtol 1e-12. dac reads 0.0174% FS at ff_hot against 0.0175% at the default, ripple 0.0067% FS
+       at tt against 0.0049%, in half their time or less. element_cal and hold keep their cost, and no option tried moves it (note *Simulation cost of
+       element_cal*).
      - CI time printed by ``.ci/run``
    * - R16
      - ``tools/mismatch.py`` kept its own copy of device sizes, and set delvto outright, which wiped the
@@ -247,7 +253,10 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
      - Open. The hold loop keeps 86 to 90 deg on the extracted element; the ringing is the top-plate
        node's swing, because the switch rows' control lines carry 37 to 57 fF of wiring where
        element_ctl was sized for 30 fF and the plate edges come late against C_REF's (note *Element: the
-       drawn element's late plate edges*). A wider track pitch was tried and not kept.
+       drawn element's late plate edges*). A wider track pitch was tried and not kept. A changed plate order
+       in element_ctl with a later p7 met settle at every corner (9.2 to 10.0 ns) but left the residual at
+       ff_hot at 0.0324 to 0.0362%, of which about 0.028% is not the phase-2 tail and comes from
+       calibration, so it was not kept either.
      - signoff/element.toml, row settle
    * - X5
      - The sequencer changes cal from dclk, 2.3 to 2.9 ns into phase 1. There S7 opened while the

@@ -123,8 +123,9 @@ stretch point, the crossed-corner stability rows and the exit bench with its pla
 latch), and beside it `signoff/element.toml`: DRC, LVS and extraction of the drawn element, element_cal on the
 extracted element at the three corners, and the planted layout fault. `.ci/run` prints its own time. The two
 configurations run side by side, with the tests beside them. Run (c) failed on hold at ff_hot, so `.ci/run` stopped before printing its time; from its log it took 99 minutes on the 8-core
-machine, inside the 120-minute limit but far over the 60 we aim at. Every transient runs at reltol 1e-3 and chgtol 1e-13 with KLU; the reltol 1e-4
-check of that setting is in the note *Simulation cost of element_cal*.
+machine, inside the 120-minute limit but far over the 60 we aim at. Every transient runs at reltol 1e-3 with KLU. dac, ripple, range and startup run at chgtol 1e-12, and element_cal,
+hold and exit at ngspice's default, because they read held charge across an exit from calibration. The checks of
+these settings against tighter runs are in the note *Simulation cost of element_cal*.
 
 ## Folders
 

@@ -73,3 +73,18 @@ about 1 mV on leaving comes on top of it, and it changes little with the sign of
 mismatch effect. Both parts are in the element and its control (the mode change and OTA_CAL's settling), not in
 leakage. The split assumes that the kick does not depend on the clock period. Note that calibration has not converged
 when the element leaves: after 64 cycles V_OC of an element built 1% high still climbs by 0.8 to 1.0 mV a cycle.
+
+## Both signs with the S7 exit latch
+
+With S7 held open early in phase 2 and the exit latch of element_ctl (note: exit bench), the droop is far inside
+the 1.6 mV margin wanted before drawing. Schematic, `signoff sim signoff/logeven.toml hold --corner C -j 1`, with
+`--at leak_side=-1` for the n half, ngspice's default charge tolerance as the deck sets it:
+
+| Corner | p half leakier (mV) | n half leakier (mV) |
+|---|---|---|
+| tt | not run at this setting | 0.22 |
+| ss_cold | not run at this setting | 0.523 |
+| ff_hot | 0.131 | 0.192 |
+
+The p half at tt and ss_cold read 0.202 and 0.932 mV in a CI run with chgtol 1e-13, which we no longer trust for
+this bench, and CI reads them again at the default.

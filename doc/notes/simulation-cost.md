@@ -56,7 +56,7 @@ one option changed at a time (five to six runs at once, so only the counts compa
 | chgtol 1e-13 | 3,035 | 834 | 16,881 | 217 |
 | chgtol 1e-12 | 1,726 | 227 | 9,782 | 136 |
 
-Both configurations run chgtol 1e-13, with the exceptions below. The MIM capacitors that carry the measured charges hold more than
+Both configurations ran chgtol 1e-13 at first, with the exceptions below. The MIM capacitors that carry the measured charges hold more than
 0.1 pC, so their truncation error is still held to reltol. chgtol 1e-12 loosens them too, and it moved element_cal's
 settling time by 0.8 ns at tt, so it was not taken. The whole dac run with chgtol 1e-13 took about 55 CPU-minutes a
 corner with 9 to 11 runs on the 8 cores. The profile above puts it near 78 at the old setting. INL read 0.0092,
@@ -71,11 +71,48 @@ stays flat, so it is the exit transient taken with too long a step, not leakage.
 1e-13 everywhere read hold at 10.946 mV at ff_hot for the same reason. element_cal, hold and exit therefore
 set `.option chgtol=1e-14` in their decks, which overrides the configuration's line (the short hold copy with
 that line read +0.094 mV again). element_cal gained almost nothing from the setting anyway (about 20
-CPU-minutes a run against 22), and its residual includes both elements' exits. The setting stays for dac,
+CPU-minutes a run against 22), and its residual includes both elements' exits. The setting stayed for dac,
 ripple, range and startup.
 
-The cost per cycle of the whole-circuit benches is now about 0.65 of the first cut's, short of the 0.4 aimed at. The levers not tried yet are
-the bench structure (fewer cycles where a row needs fewer) and fewer events a cycle in dac.
+### chgtol 1e-12 for dac and ripple
+
+The same 12-cycle copy of dac at tt with chgtol 1e-13, one further option at a time (seven runs at once):
+
+| Option added | Accepted | Rejected | Iterations | Analysis (s) |
+|---|---|---|---|---|
+| none | 3,032 | 843 | 16,899 | 234 |
+| itl4 25 | 3,032 | 843 | 16,899 | 245 |
+| minbreak 5 ps | 3,032 | 843 | 16,899 | 245 |
+| minbreak 20 ps | 3,032 | 843 | 16,899 | 247 |
+| itl4 25, minbreak 5 ps | 3,032 | 843 | 16,899 | 239 |
+| vntol 1e-4 | 3,031 | 829 | 15,947 | 226 |
+| maximum step 1 ns | 2,707 | 882 | 16,333 | 227 |
+
+None of these moves the cost by more than a few per cent. Only the charge tolerance does, so we ran the whole
+benches at three settings (`signoff sim signoff/logeven.toml BENCH --corner C -j 1 -D chgtol=...`, schematic,
+8 to 11 runs on the 8 cores, so the times compare only roughly):
+
+| Bench | Corner | chgtol | Figure | Wall time (min) |
+|---|---|---|---|---|
+| dac | tt | 1e-12 | INL 0.0143 % FS, idd 1.761 mA | 36 |
+| dac | tt | 1e-13 | INL 0.0153 % FS, idd 1.753 mA (CI run of commit 6474694) | 62 |
+| dac | tt | 1e-14 | not finished within the bench's 100 minutes | over 100 |
+| dac | ff_hot | 1e-12 | INL 0.0174 % FS, idd 1.829 mA | 47 |
+| dac | ff_hot | 1e-13 | INL 0.0163 % FS, idd 1.814 mA (CI run of commit 6474694) | 60 |
+| dac | ff_hot | 1e-14 | INL 0.0175 % FS, idd 1.812 mA | 95 |
+| ripple | tt | 1e-12 | 0.00669 % FS | 21 |
+| ripple | tt | 1e-13 | 0.00482 % FS (CI run of commit 6474694) | 33 |
+| ripple | tt | 1e-14 | 0.00492 % FS | 54 |
+
+At 1e-12 ripple reads 0.0018 % FS above the default, 2 % of its limit. dac at ff_hot reads 0.0001 % FS below
+the default, where 1e-13 read 0.0012 % FS below it, both inside a tenth of the limit. signoff/logeven.toml
+therefore runs chgtol 1e-12, and element_cal,
+hold and exit keep their own line. range and startup run at the configuration's setting too. range keeps more than
+twice its limit, and startup's figure is a common-mode settling time of microseconds.
+
+We have no count of CPU time for these runs, only wall times under different loads, so the cost per cycle against
+the first cut's is not restated here. element_cal and hold are unchanged by this setting, and with the drawn
+element's configuration beside them they now set CI's time (see the README).
 
 ## Tolerance check
 
