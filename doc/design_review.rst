@@ -161,10 +161,10 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
      - serious
      - ``element_cal`` prints V_OC's phase-2 kick and its settling time within 1 mV, held to 12 ns on
        the schematic and on the extracted element (row settle). The hold bench runs either sign of the
-       pair errors (parameter leak_side). With the S7 exit latch the n half leakier reads 0.22, 0.523 and
-       0.192 mV at tt, ss_cold and ff_hot, and the p half leakier 0.131 mV at ff_hot, inside 1.6 mV. The
-       65 deg margin is open.
-     - rows settle (both configurations); pending hold_margin, stability_cal_margin
+       pair errors (parameter leak_side). With the S7 exit latch the p half leakier reads 0.175, 0.923 and
+       0.131 mV at tt, ss_cold and ff_hot (CI) and the n half leakier 0.22, 0.523 and 0.192 mV, inside
+       1.6 mV. The 65 deg margin is open.
+     - rows settle (both configurations), ``hold``; pending stability_cal_margin
    * - R15
      - CI took 68 minutes at landing.
      - serious

@@ -16,38 +16,31 @@ on the extracted element, which is its only listed cell; the bench takes the cel
 includes. `signoff/logeven.toml` holds every row on the schematic for now, because the hold and ripple benches
 still set their fixed pair errors by schematic device names. Nothing here comes from a model.
 
-Figures marked (c) were printed by the whole `.ci/run` on a clean clone of commit 6474694, with the S7 exit latch
-and chgtol 1e-13 in every bench. The commit after it sets the default chgtol again in element_cal, hold and exit
-(note *Simulation cost of element_cal*), so their (c) figures are superseded: (w) marks `signoff sim` runs of that
-commit, and (a) the whole run of commit 8382bdd, before the latch, at the default chgtol. Every other deck is
-unchanged since (c).
+Every figure below was printed by the whole `.ci/run` on a clean clone of commit 391a47a (run (d)): element_cal,
+hold and exit at ngspice's default chgtol, dac, ripple, range and startup at chgtol 1e-12.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| residual | at most 0.03 % of Q_u | 0.0027 (w) | 0.0019 (a) | 0.0045 (a) | schematic, element_cal | met |
-| residual (extracted) | at most 0.03 % of Q_u | 0.0156 (a) | 0.0083 (a) | 0.0409 (a) | extracted, element_cal | missed at ff_hot, pending |
-| pole | at most 0.98 | 0.9742 (w) | 0.9733 (a) | 0.9753 (a) | schematic, element_cal | met (prediction 0.9730) |
-| pole (extracted) | at most 0.98 | 0.9757 (a) | 0.9750 (a) | 0.9768 (a) | extracted, element_cal | met |
-| settle (own row) | at most 12 ns | 7.08 (w) | 6.34 (a) | 7.17 (a) | schematic, element_cal | met |
-| settle (extracted) | at most 12 ns | 12.67 (a) | 12.94 (a) | 13.88 (a) | extracted, element_cal | missed, pending |
-| residual_mc (3 seeds, tt) | at most 0.03 % | 0.0024, 0.0201, 0.0101 (a) | | | schematic, element_cal | met |
-| hold | at most 2 mV | 0.064 (a) | 0.948 (a) | 0.131 (w) | schematic, hold | met |
-| exit_step (own row) | at most 1 mV | 0.325 (w) | 0.102 (w) | 0.157 (w) | schematic, exit | met; 17.5, 24.5 and 18.4 mV under the planted fault |
-| range | at least 1.2 % of C_DAC | | 2.92 (c) | | schematic, range | met |
-| function_tt, function | at most 0.025 % FS | 0.0153 (c) | 0.0123 (c) | 0.0163 (c) | schematic, dac | met |
-| ripple | at most 0.1 % FS | 0.0048 (c) | 0.0355 (c) | 0.0153 (c) | schematic, ripple | met |
-| idd | at most 2 mA | 1.753 (c) | | | schematic, dac | met |
-| stability_sum, _cm | 60 and 45 deg | 68.6, 58.0 (c) | 70.7, 53.9 (c) | 65.1, 62.6 (c) | schematic, stab_sum | met |
-| stability_sum at ff, 1.89 V, -40 C (own rows) | 60 and 45 deg | | | 67.6, 62.3 (c) | schematic, stab_sum | met |
-| stability_sum_cm at ss, 1.71 V, 105 C (own row) | 45 deg | | 53.4 (c) | | schematic, stab_sum | met |
-| stability_cal, _cm | 60 and 45 deg | 85.0, 92.8 (c) | 62.5, 67.9 (c) | 88.9, 90.2 (c) | schematic, stab_cal | met |
-| startup | at most 5 us | 2.05 (c) | 3.10 (c) | 1.25 (c) | schematic, startup | met |
+| residual | at most 0.03 % of Q_u | 0.0027 | 0.0020 | 0.0046 | schematic, element_cal | met |
+| residual (extracted) | at most 0.03 % of Q_u | 0.0163 | 0.0084 | 0.0422 | extracted, element_cal | missed at ff_hot, pending |
+| pole | at most 0.98 | 0.9742 | 0.9732 | 0.9753 | schematic, element_cal | met (prediction 0.9730) |
+| pole (extracted) | at most 0.98 | 0.9757 | 0.9750 | 0.9768 | extracted, element_cal | met |
+| settle (own row) | at most 12 ns | 7.08 | 6.34 | 6.90 | schematic, element_cal | met |
+| settle (extracted) | at most 12 ns | 12.67 | 12.93 | 13.87 | extracted, element_cal | missed, pending |
+| residual_mc (3 seeds, tt) | at most 0.03 % | 0.0035, 0.0039, 0.0100 | | | schematic, element_cal | met |
+| hold | at most 2 mV | 0.175 | 0.923 | 0.131 | schematic, hold | met |
+| exit_step (own row) | at most 1 mV | 0.325 | 0.102 | 0.157 | schematic, exit | met; 17.5, 24.5 and 18.4 mV under the planted fault |
+| range | at least 1.2 % of C_DAC | | 2.93 | | schematic, range | met |
+| function_tt, function | at most 0.025 % FS | 0.0143 | 0.0123 | 0.0174 | schematic, dac | met |
+| ripple | at most 0.1 % FS | 0.0067 | 0.0345 | 0.0155 | schematic, ripple | met |
+| idd | at most 2 mA | 1.761 | | | schematic, dac | met |
+| stability_sum, _cm | 60 and 45 deg | 68.6, 58.0 | 70.7, 53.9 | 65.1, 62.6 | schematic, stab_sum | met |
+| stability_sum at ff, 1.89 V, -40 C (own rows) | 60 and 45 deg | | | 67.6, 62.3 | schematic, stab_sum | met |
+| stability_sum_cm at ss, 1.71 V, 105 C (own row) | 45 deg | | 53.4 | | schematic, stab_sum | met |
+| stability_cal, _cm | 60 and 45 deg | 85.0, 92.8 | 62.5, 67.9 | 88.9, 90.2 | schematic, stab_cal | met |
+| startup | at most 5 us | 2.1 | 3.05 | 1.2 | schematic, startup | met |
 | inl, agree, logic and flow rows | | | | | model, logic, flow | not built yet, pending |
-| residual_40mhz, pole_40mhz (stretch) | 0.03 % and 0.98 at 40 MHz | 0.0111, 0.9797 (c) | 0.0015, 0.9806 (c) | 0.0131, 0.9795 (c) | schematic, element_cal | printed, gates nothing |
-
-With chgtol 1e-13 everywhere, run (c) read the extracted element at 0.0152, 0.0075 and 0.0434 % and 13.11, 13.89
-and 14.31 ns. residual_mc read 0.0004, 0.0032 and 0.0103 %, and hold read 0.202, 0.932 and 10.946 mV. The last
-figure is the charge tolerance's error on the exit step, which is why the three decks set the default again.
+| residual_40mhz, pole_40mhz (stretch) | 0.03 % and 0.98 at 40 MHz | 0.0106, 0.9798 | 0.0055, 0.9811 | 0.0202, 0.9804 | schematic, element_cal | printed, gates nothing |
 
 The crossed corners were run once outside CI, on the first-cut netlist (each block's shortest bench at ss 1.71 V
 105 C, ff 1.89 V -40 C, ff 1.71 V 105 C, and tt with resistors and capacitors high and low). Two cases bound.
@@ -122,8 +115,8 @@ CI runs every bench of `signoff/logeven.toml` at tt, ss_cold and ff_hot, the thr
 stretch point, the crossed-corner stability rows and the exit bench with its planted fault (S7 past its exit
 latch), and beside it `signoff/element.toml`: DRC, LVS and extraction of the drawn element, element_cal on the
 extracted element at the three corners, and the planted layout fault. `.ci/run` prints its own time. The two
-configurations run side by side, with the tests beside them. Run (c) failed on hold at ff_hot, so `.ci/run` stopped before printing its time; from its log it took 99 minutes on the 8-core
-machine, inside the 120-minute limit but far over the 60 we aim at. Every transient runs at reltol 1e-3 with KLU. dac, ripple, range and startup run at chgtol 1e-12, and element_cal,
+configurations run side by side, with the tests beside them. Run (d) took 5680 s (95 minutes) on the 8-core
+machine, inside the 120-minute limit but over the 60 we aim at. Every transient runs at reltol 1e-3 with KLU. dac, ripple, range and startup run at chgtol 1e-12, and element_cal,
 hold and exit at ngspice's default, because they read held charge across an exit from calibration. The checks of
 these settings against tighter runs are in the note *Simulation cost of element_cal*.
 

@@ -77,14 +77,14 @@ when the element leaves: after 64 cycles V_OC of an element built 1% high still 
 ## Both signs with the S7 exit latch
 
 With S7 held open early in phase 2 and the exit latch of element_ctl (note: exit bench), the droop is far inside
-the 1.6 mV margin wanted before drawing. Schematic, `signoff sim signoff/logeven.toml hold --corner C -j 1`, with
-`--at leak_side=-1` for the n half, ngspice's default charge tolerance as the deck sets it:
+the 1.6 mV margin wanted before drawing. Schematic, `signoff sim signoff/logeven.toml hold --corner C -j 1` with
+`--at leak_side=-1` for the n half, and CI for the p half, ngspice's default charge tolerance as the deck sets it:
 
 | Corner | p half leakier (mV) | n half leakier (mV) |
 |---|---|---|
-| tt | not run at this setting | 0.22 |
-| ss_cold | not run at this setting | 0.523 |
+| tt | 0.175 | 0.22 |
+| ss_cold | 0.923 | 0.523 |
 | ff_hot | 0.131 | 0.192 |
 
-The p half at tt and ss_cold read 0.202 and 0.932 mV in a CI run with chgtol 1e-13, which we no longer trust for
-this bench, and CI reads them again at the default.
+The p half figures are those of the whole CI run of commit 391a47a. The n half now binds at tt and ff_hot, by
+under 0.1 mV, and CI still runs only the p half, which binds at ss_cold with the largest figure.
