@@ -372,10 +372,12 @@ def alter_lines(prefix, found, sign=""):
 
 
 # BENCHES
-def block(title, lines, parameter=None):
+def block(title, lines, *parameters, default=None):
+    """A .control block of alter lines; each parameter is passed on to it, set to default here if given."""
     head = HEADER + f"* {title}\n"
-    if parameter:
-        head += f".csparam {parameter}={{{parameter}}}\n"
+    if parameters and default is not None:
+        head += ".param " + " ".join(f"{name}={default}" for name in parameters) + "\n"
+    head += "".join(f".csparam {name}={{{name}}}\n" for name in parameters)
     return head + ".control\n" + "\n".join(lines) + "\n.endc\n"
 
 
@@ -422,11 +424,11 @@ DRIVERS = [("xm55", "xm57"), ("xm56", "xm58"), ("xm36", "xm38"), ("xm37", "xm39"
 
 
 def group_pairs(spice=SPICE):
-    element = cell_pairs("element", spice)
+    files, rules = CELLS["element"]
+    devices = read_cell("element", [Path(spice) / name for name in files])
+    element = pairs(devices, rules, "element")
     groups = {name: [pair for pair in element if pair[0].path.startswith(starts)]
               for name, starts in GROUPS.items()}
-    files, _ = CELLS["element"]
-    devices = read_cell("element", [Path(spice) / name for name in files])
     groups["ota_inner"] = [pair for pair in pairs(devices, OTA_INNER, "element")
                            if pair not in groups["input"]]
     control = {device.path: device for device in read_cell("element_ctl", [Path(spice) / "element_ctl.spice"])}
@@ -447,10 +449,8 @@ def write_groups(path, spice=SPICE):
         prefix = "xe0.xctl." if name == "drivers" else "xe0.xel."
         names.append(f"pair_{name}")
         lines += alter_lines(prefix, found, f"*pair_{name}")
-    text = (HEADER + "* element 0 of element_cal, 3 sigma on one switch group at a time (pair_GROUP=1 or -1)\n"
-            + ".param " + " ".join(f"{name}=0" for name in names) + "\n"
-            + "".join(f".csparam {name}={{{name}}}\n" for name in names)
-            + ".control\n" + "\n".join(lines) + "\n.endc\n")
+    text = block("element 0 of element_cal, 3 sigma on one switch group at a time (pair_GROUP=1 or -1)",
+                 lines, *names, default=0)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
 
