@@ -33,13 +33,25 @@ xarray7 busp busn vrefn vrefn vcm vcm element_caps
 .meas tran voc_last_cal_p find v(xe0.xel.vocp) at={last_cal*T+0.95*T}
 .meas tran voc_last_cal_n find v(xe0.xel.vocn) at={last_cal*T+0.95*T}
 .meas tran voc_last_cal param='voc_last_cal_p-voc_last_cal_n'
-.meas tran voc_hold_end_p find v(xe0.xel.vocp) at={hold_end*T+0.95*T}
-.meas tran voc_hold_end_n find v(xe0.xel.vocn) at={hold_end*T+0.95*T}
-.meas tran voc_hold_end param='voc_hold_end_p-voc_hold_end_n'
+
+* THE HOLD AT A LOOSER CHARGE TOLERANCE
+* The exit step forms in the first cycle in use. Eight use cycles later the run stops, takes the
+* configurations' chgtol of 1e-12 and goes on; the .meas lines above were taken at the stop, and the
+* end of the hold is measured below (note: simulation cost of element_cal).
+.csparam t_loose={(last_cal+9)*T}
+.csparam t_hold_end={hold_end*T+0.95*T}
 
 .control
 set num_threads=1
+stop when time > $&t_loose
 run
+delete all
+option chgtol=1e-12
+resume
+meas tran voc_hold_end_p find v(xe0.xel.vocp) at=$&t_hold_end
+meas tran voc_hold_end_n find v(xe0.xel.vocn) at=$&t_hold_end
+let voc_hold_end = voc_hold_end_p - voc_hold_end_n
+print voc_hold_end
 * batch mode would run the .tran card again after this block
 quit
 .endc
