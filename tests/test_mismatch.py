@@ -147,3 +147,91 @@ def test_groups_fail_without_element_ctl(tmp_path):
         (tmp_path / name).write_text((mismatch.SPICE / name).read_text())
     with pytest.raises(mismatch.NetlistError):
         mismatch.group_pairs(tmp_path)
+
+
+# EXTRACTED NETLISTS
+def extracted(name, rules=RULES):
+    return mismatch.simulated_pairs("pair", CASES / name, [CASES / "mismatch_pair.spice"], rules)
+
+
+def test_extracted_pairs_follow_the_schematic():
+    found = extracted("mismatch_extracted.spice")
+    assert [(p.fingers, n.fingers) for p, n in found] == [
+        (("x0",), ("x2",)), (("x1",), ("x3",)), (("x4", "x5"), ("x6", "x7"))]
+
+
+def test_fingers_merge_to_the_schematic_width():
+    found = extracted("mismatch_extracted.spice")
+    p_device, n_device = found[2]
+    assert (p_device.model, p_device.w, p_device.l, p_device.mult) == ("sky130_fd_pr__pfet_01v8_lvt", 10, 0.5, 1)
+    assert n_device.w == 10
+
+
+def test_every_finger_gets_the_error_of_the_whole_device():
+    values = shifts(mismatch.alter_lines("x.", extracted("mismatch_extracted.spice"), "*leak_side"))
+    # the schematic's figures: 10/0.5 um in two fingers reads as one 10/0.5 um device, not as 5/0.5 um
+    expected = {
+        "x0": (-0.01300, 1.01333), "x2": (0.01300, 0.98667),
+        "x1": (0.01604, 1.01217), "x3": (-0.01604, 0.98783),
+        "x4": (0.01318, 1.00350), "x5": (0.01318, 1.00350),
+        "x6": (-0.01318, 0.99650), "x7": (-0.01318, 0.99650),
+    }
+    assert set(values) == set(expected)
+    for path, (delvto, mulu0) in expected.items():
+        assert values[path]["delvto"] == pytest.approx(delvto, rel=0.01), path
+        assert values[path]["mulu0"] == pytest.approx(mulu0, rel=1e-4), path
+
+
+def test_schematic_netlist_keeps_its_paths():
+    found = mismatch.simulated_pairs("pair", CASES / "mismatch_pair.spice", [CASES / "mismatch_pair.spice"], RULES)
+    assert {(p.path, n.path) for p, n in found} == {("xsp.xn", "xsn.xn"), ("xsp.xp", "xsn.xp"), ("xm1", "xm2")}
+    assert all(not p.fingers and not n.fingers for p, n in found)
+
+
+def test_missing_partner_fails():
+    with pytest.raises(mismatch.NetlistError, match="no extracted device for xsn.xp"):
+        extracted("mismatch_extracted_missing.spice")
+
+
+def test_garbled_extraction_fails():
+    with pytest.raises(mismatch.NetlistError, match="x5 has 3 pins"):
+        extracted("mismatch_extracted_garbled.spice")
+
+
+def test_fingers_short_of_the_schematic_width_fail(tmp_path):
+    netlist = tmp_path / "short.spice"
+    netlist.write_text((CASES / "mismatch_extracted.spice").read_text().replace(
+        "X7 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt", "X7 dn inn tail vdd sky130_fd_pr__pfet_01v8"))
+    with pytest.raises(mismatch.NetlistError, match="fingers of xm2 add up to W = 5"):
+        mismatch.simulated_pairs("pair", netlist, [CASES / "mismatch_pair.spice"], RULES)
+
+
+def test_parallel_schematic_devices_are_ambiguous(tmp_path):
+    # two input pairs of different widths side by side: their fingers can't be told apart once extracted
+    schematic = tmp_path / "twins.spice"
+    schematic.write_text((CASES / "mismatch_pair.spice").read_text().replace(
+        "xtail tail", "xm1b dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5\n"
+                      "xm2b dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5\nxtail tail"))
+    assert len(mismatch.pairs(mismatch.read_cell("pair", [schematic]), RULES, "pair")) == 4
+    with pytest.raises(mismatch.NetlistError, match="xm1 is ambiguous, 2 schematic devices"):
+        mismatch.simulated_pairs("pair", CASES / "mismatch_extracted.spice", [schematic], RULES)
+
+
+def test_element_netlist_as_signoff_writes_it_gives_the_same_includes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((mismatch.SPICE / name).read_text() for name in ("element.spice", "otacal.spice")))
+    mismatch.write_includes(tmp_path / "netlist", netlist=netlist)
+    mismatch.main(tmp_path / "schematic")
+    for name in ("mismatch_hold.inc", "mismatch_ripple.inc"):
+        assert (tmp_path / "netlist" / name).read_bytes() == (tmp_path / "schematic" / name).read_bytes()
+
+
+EXTRACTED = mismatch.SPICE.parent / "build" / "extracted" / "element.spice"
+
+
+@pytest.mark.skipif(not EXTRACTED.exists(), reason="no extraction in build/extracted")
+def test_extracted_element_has_every_pair():
+    found = mismatch.element_pairs(EXTRACTED)
+    assert len(found) == len(mismatch.cell_pairs("element"))
+    fingers = {len(device.fingers) for pair in found for device in pair}
+    assert fingers == {1, 8}
