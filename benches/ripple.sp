@@ -10,6 +10,14 @@ Logeven supply ripple: delivered charge with a 100 mVpp, 1 MHz square wave on vd
 .param ripple=0.1
 .include ../spice/dac_core.spice
 .include ../spice/sequencer.spice
+* the cells of the analog core other than the element, for a run that is given the element alone; a
+* configuration that lists them as cells supplies its own copies in their place
+.include ../spice/element_ctl.spice
+.include ../spice/element_caps.spice
+.include ../spice/calref.spice
+.include ../spice/sumamp.spice
+.include ../spice/bias.spice
+.include ../spice/clkgen.spice
 .include stim/ripple.inc
 * the same paired-switch and input-pair errors, 3 sigma apart, in every copy (tools/mismatch.py)
 .include stim/mismatch_ripple.inc
