@@ -15,7 +15,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 
-FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
+# ngspice reports an alter on a missing device and a failed measure as "Error:" and still exits 0, and its
+# progress output can put the message in the middle of a line.
+FAILED = re.compile(r"(?<![a-z])error:|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
 
 def with_root(path, folder):

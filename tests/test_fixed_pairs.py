@@ -45,3 +45,10 @@ def test_root_is_written_out_for_the_cosimulator(tmp_path):
     lines, _, folder = write_run(tmp_path)
     assert f".include {folder / 'cosim.inc'}" in lines
     assert f'sim_args=["{fixed_pairs.ROOT}/build/seq.vvp"]' in (folder / "cosim.inc").read_text()
+
+
+def test_an_alter_on_a_missing_device_fails_the_run():
+    log = (" Reference value :  0.00000e+00Error: no such device or model name "
+           "m.xe0.xel.xota.xm1.msky130_fd_pr__pfet_01v8_lvt\n")
+    assert fixed_pairs.FAILED.search(log)
+    assert not fixed_pairs.FAILED.search("voc_hold_end        =  1.59712e-01\nngspice-45 done\n")
