@@ -547,7 +547,8 @@ def write_groups(path, spice=SPICE):
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]
-    usage = (len(arguments) == 1 or (len(arguments) == 2 and arguments[0] == "--groups")
+    usage = ((len(arguments) == 1 and not arguments[0].startswith("--"))
+             or (len(arguments) == 2 and arguments[0] == "--groups")
              or (len(arguments) == 3 and arguments[0] == "--element"))
     if not usage:
         sys.exit(__doc__)
