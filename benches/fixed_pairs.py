@@ -39,7 +39,7 @@ def run_deck(deck, header, netlist, include, folder):
     header_lines = header.read_text().splitlines()
     overrides = [line for line in header_lines if line.lower().startswith(".param ")]
     lines = [title, f".include {header}", f".include {netlist}"]
-    # Signoff gives a command the element alone, so the standard cells of the rig come from the kit
+    # Signoff gives a command the element alone, so the standard cells that the benches use come from the kit
     # whose models the header includes.
     kits = [line.split()[1].split("/libs.tech/")[0] for line in header_lines
             if line.lower().startswith(".include ") and "/libs.tech/" in line]

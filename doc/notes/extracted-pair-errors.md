@@ -103,6 +103,12 @@ byte for byte the committed one. The extracted element with no pair error (`--at
 V_OC by 6.2 mV within 20 cycles of use, over the 2 mV of the hold row; the pair errors add 0.7 mV. These are
 short runs at tt only, not the hold row's figure.
 
+The same short deck run as a deck bench on the extracted element (build/exp/deck_short_ext.toml, the layout key
+added to deck_short.toml) shows what the schematic names do there. Every alter line of the element failed, and
+signoff voided the run on "Error: no such device or model name m.xe0.xel.xbph.xn.msky130_fd_pr__nfet_01v8" and
+208 more. Its log reads 156.665 and 150.018 mV, which is the extracted element with matched halves and calref's
+and the summing amplifier's errors still applied.
+
 A copy of ripple.sp cut to one cycle (build/exp/ripple_short.sp) ran as the command on the extracted element with
 its 4,116 alter lines and no error in the log. Its figures need the full run, so measure.py failed on it as it
 should and the command exited 1.
