@@ -109,6 +109,11 @@ signoff voided the run on "Error: no such device or model name m.xe0.xel.xbph.xn
 208 more. Its log reads 156.665 and 150.018 mV, which is the extracted element with matched halves and calref's
 and the summing amplifier's errors still applied.
 
-A copy of ripple.sp cut to one cycle (build/exp/ripple_short.sp) ran as the command on the extracted element with
-its 4,116 alter lines and no error in the log. Its figures need the full run, so measure.py failed on it as it
-should and the command exited 1.
+## One cycle of ripple
+
+A copy of ripple.sp cut to one cycle (`.param run_cycles=1`, build/exp/ripple_short.sp) was run at tt as a deck
+bench and as the command on the schematic element (build/exp/ripple_short_deck.toml and ripple_short_cmd.toml),
+and as the command on the extracted element with its 4,116 alter lines (ripple_short_ext.toml). No log holds an
+error. The two schematic runs wrote byte-identical ripple.txt files, so the cells that ripple.sp now includes
+change nothing in a deck bench. The figures need the full run, so measure.py stopped on every one of them with
+"a sample falls outside the run", and the command exited 1 as it should.
