@@ -97,10 +97,13 @@ where the table says so.
 | command (cmd_short_n) | schematic | -1 | 164.257 | 164.019 | 0.238 |
 | command (cmd_short_ext0) | extracted | 0 | 156.387 | 150.212 | 6.175 |
 | command (cmd_short_ext) | extracted | 1 | 144.976 | 138.115 | 6.861 |
+| command (cmd_short_ext_n) | extracted | -1 | 167.897 | 162.512 | 5.385 |
 
 On the schematic the command reads every V_OC figure of the deck bench to all printed digits, and its include is
 byte for byte the committed one. The extracted element with no pair error (`--at leak_side=0`) already moves
-V_OC by 6.2 mV within 20 cycles of use, over the 2 mV of the hold row; the pair errors add 0.7 mV. These are
+V_OC by 6.2 mV within 20 cycles of use, over the 2 mV of the hold row. The pair errors add 0.7 mV with the p
+half leakier and take 0.8 mV off with the n half leakier, so on the extracted element the sign of the pairs still
+matters and the p half leakier is still the worse. These are
 short runs at tt only, not the hold row's figure.
 
 The same short deck run as a deck bench on the extracted element (build/exp/deck_short_ext.toml, the layout key
