@@ -103,8 +103,7 @@ On the schematic the command reads every V_OC figure of the deck bench to all pr
 byte for byte the committed one. The extracted element with no pair error (`--at leak_side=0`) already moves
 V_OC by 6.2 mV within 20 cycles of use, over the 2 mV of the hold row. The pair errors add 0.7 mV with the p
 half leakier and take 0.8 mV off with the n half leakier, so on the extracted element the sign of the pairs still
-matters and the p half leakier is still the worse. These are
-short runs at tt only, not the hold row's figure.
+matters and the p half leakier is still the worse. These are short runs at tt only, not the hold row's figure.
 
 The same short deck run as a deck bench on the extracted element (build/exp/deck_short_ext.toml, the layout key
 added to deck_short.toml) shows what the schematic names do there. Every alter line of the element failed, and
