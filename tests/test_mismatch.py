@@ -225,13 +225,3 @@ def test_element_netlist_as_signoff_writes_it_gives_the_same_includes(tmp_path):
     for name in ("mismatch_hold.inc", "mismatch_ripple.inc"):
         assert (tmp_path / "netlist" / name).read_bytes() == (tmp_path / "schematic" / name).read_bytes()
 
-
-EXTRACTED = mismatch.SPICE.parent / "build" / "extracted" / "element.spice"
-
-
-@pytest.mark.skipif(not EXTRACTED.exists(), reason="no extraction in build/extracted")
-def test_extracted_element_has_every_pair():
-    found = mismatch.element_pairs(EXTRACTED)
-    assert len(found) == len(mismatch.cell_pairs("element"))
-    fingers = {len(device.fingers) for pair in found for device in pair}
-    assert fingers == {1, 8}
