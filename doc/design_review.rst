@@ -105,8 +105,8 @@ Cases from the second reading
      - serious
      - The hold and ripple benches give every paired switch and input pair (the element's, calref's
        and the summing amplifier's) fixed opposite threshold and current-factor errors, 3 sigma of
-       the kit's mismatch apart, through alter lines written by ``tools/mismatch.py``. One sign is
-       run: the p half is the leakier.
+       the kit's mismatch apart, through alter lines that ``tools/mismatch.py`` writes for each run
+       from the netlist simulated. CI runs the p half leakier; the other sign is run with leak_side -1.
      - ``hold``, ``ripple``
    * - C3
      - din launched from clk is captured by dclk a few ns later, so the next code is taken.
@@ -172,8 +172,10 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
        time step, and the whole-circuit bench needs 38% fewer iterations. element_cal, hold and exit keep
        the default, because the setting moved an exit step by 11 mV at ff_hot. dac and ripple then went to
        chgtol 1e-12. dac reads 0.0174% FS at ff_hot against 0.0175% at the default, ripple 0.0067% FS
-       at tt against 0.0049%, in half their time or less. element_cal and hold keep their cost, and no option tried moves it (note *Simulation cost of
-       element_cal*).
+       at tt against 0.0049%, in half their time or less. hold runs at 1e-12 from eight cycles after the
+       exit (a stop and resume in its deck), 0.01 to 0.03 mV under its figures at the default, in about
+       0.7 of the time. element_cal keeps its cost: the same split read 0.0040% of Q_u over the reltol
+       1e-4 run at ss, 1.71 V and 105 C (note *Simulation cost of element_cal*).
      - CI time printed by ``.ci/run``
    * - R16
      - ``tools/mismatch.py`` kept its own copy of device sizes, and set delvto outright, which wiped the
@@ -203,10 +205,14 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
    * - R22
      - Extraction renumbers devices, so alter lines on schematic names void hold and ripple.
      - serious
-     - Open. Pairs are already found by nets; reading the extracted netlist is the next step. Until
-       then signoff/logeven.toml simulates the schematic element, and signoff/element.toml judges the
-       extracted one.
-     - pending element_mismatch
+     - Partly. hold and ripple are command benches (``benches/fixed_pairs.py``) that write their alter
+       lines from the element netlist that signoff simulates. On an extracted netlist each schematic
+       pair is matched by model, length and nets, drain and source either way, and parallel fingers
+       share the error of their total size. On the extracted cell the input fingers' delvto moved by
+       +-6.59 mV (note *Hold and ripple: the fixed pair errors on the extracted element*).
+       signoff/logeven.toml still simulates the schematic element, because a short hold run on the
+       extracted element drifts 6.2 mV with no pair error.
+     - ``tests/test_mismatch.py``, ``tests/test_fixed_pairs.py``; pending element_mismatch
    * - R23
      - ``stab_cal`` builds the element's networks from its files and could lose them with the layout key.
      - moderate

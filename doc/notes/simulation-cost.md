@@ -111,8 +111,54 @@ hold and exit keep their own line. range and startup run at the configuration's 
 twice its limit, and startup's figure is a common-mode settling time of microseconds.
 
 We have no count of CPU time for these runs, only wall times under different loads, so the cost per cycle against
-the first cut's is not restated here. element_cal and hold are unchanged by this setting, and with the drawn
-element's configuration beside them they now set CI's time (see the README).
+the first cut's is not restated here. element_cal is unchanged by this setting, and with the drawn element's
+configuration beside it sets CI's time (see the README).
+
+### The hold after the exit at chgtol 1e-12
+
+The hold bench reads V_OC in the last calibration cycle and 1,024 cycles later. The exit step that needs the
+default tolerance forms in the first cycle in use and then stays flat, so the deck now runs the default until
+eight cycles after the exit, stops (`stop when time > ...` in its control block), sets chgtol 1e-12 and
+resumes. ngspice takes the .meas lines when a run first stops, so the end of the hold is measured with `meas`
+in the control block after the run. ngspice then prints "doAnalyses: Too many iterations without convergence"
+at the stop, which is the message of an earlier rejected step left over, not an error of the stop (the
+analysis returns its pause code and resumes). Each run below is `signoff sim signoff/logeven.toml hold
+--corner C -j 1` (schematic, p half leakier), against the CI run of commit 391a47a:
+
+| Corner | Hold at 1e-14 (CI) | Hold at 1e-12 after the exit | Wall time (min), 1e-14 (CI) / 1e-12 |
+|---|---|---|---|
+| tt | 0.175 mV | 0.148 mV | 44 / 32 |
+| ss_cold | 0.923 mV | 0.904 mV | 46 / 34 |
+| ff_hot | 0.131 mV | 0.123 mV | 48 / 32 |
+
+The looser hold reads 0.01 to 0.03 mV lower at every corner, under 2 % of the 2 mV limit. The wall times
+compare only roughly: CI carried 11 to 12 runs on the 8 cores, these runs 8 to 9.
+
+### Charge tolerance by part of element_cal: tried, not taken
+
+A 30-cycle copy of element_cal at tt (`rusage all` after `run`) needs 27,258 Newton iterations at the default
+tolerance and 17,642 at chgtol 1e-12, and 24,652 and 13,238 with a 1 ns maximum step in place of 0.5 ns. We
+ran the calibration cycles at 1e-12 and the default from N cycles before each element leaves calibration
+until 12 cycles after, and through the unit and window cycles, with the same stop and resume (scratch decks,
+schematic, reltol 1e-3):
+
+| Setting | tt | ff_hot | ss, 1.71 V, 105 C |
+|---|---|---|---|
+| reltol 1e-4, default chgtol (reference) | 0.00366 % | | 0.00435 % |
+| default chgtol (CI) | 0.0027 % (CI) | 0.0046 % (CI) | 0.00486 % |
+| 1e-12, N = 24 | 0.00267 % | 0.00236 % | 0.00883 % |
+| 1e-12, N = 64 | | 0.00398 % | |
+| 1e-12, N = 96 | 0.00251 % | 0.00451 % | 0.00838 % |
+| 1e-12, N = 64, maximum step 1 ns | 0.00278 % | 0.00391 % | 0.00286 % |
+
+At ff_hot the error of the looser part decays with the calibration loop, as N grows. At ss, 1.71 V and 105 C
+it does not: N = 96 still reads 0.0040 % of Q_u above the reference, over the tenth of the limit that the
+tolerance may cost. The twin is in use and holding through element 0's 256 cycles, and its 128 cycles of
+calibration leave about 4 % of whatever state it starts from (0.975 to the 128th power), so a hold error of
+the looser tolerance at 105 C may survive into the residual. We have not run the case that separates this.
+The 1 ns step moved the settling time by -0.24 ns at tt and +0.8 ns at slow-hot, and the pole by -0.0006 at
+ff_hot. element_cal therefore keeps the default tolerance and the 0.5 ns step. With N = 96 the saving would
+have been about 14 % a run.
 
 ## Tolerance check
 
