@@ -210,8 +210,8 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
        pair is matched by model, length and nets, drain and source either way, and parallel fingers
        share the error of their total size. On the extracted cell the input fingers' delvto moved by
        +-6.59 mV (note *Hold and ripple: the fixed pair errors on the extracted element*).
-       signoff/logeven.toml still simulates the schematic element, because a short hold run on the
-       extracted element drifts 6.2 mV with no pair error.
+       signoff/logeven.toml still simulates the schematic element, because on the extracted element a
+       short hold run with no pair error steps V_OC by -6.2 mV as it leaves calibration.
      - ``tests/test_mismatch.py``, ``tests/test_fixed_pairs.py``; pending element_mismatch
    * - R23
      - ``stab_cal`` builds the element's networks from its files and could lose them with the layout key.

@@ -13,11 +13,13 @@ DAC with Robust Analog Background Calibration* (Cao and Yan), Sections II and II
 The element is drawn (`layout/element.py`, picture in `doc/layout.png`), checked and extracted. Two
 configurations judge the design. `signoff/element.toml` holds the specification's first row and the settling row
 on the extracted element, which is its only listed cell; the bench takes the cells around it from its own
-includes. `signoff/logeven.toml` holds every row on the schematic for now, because the hold and ripple benches
-still set their fixed pair errors by schematic device names. Nothing here comes from a model.
+includes. `signoff/logeven.toml` holds every row on the schematic for now. Its hold and ripple benches write their
+fixed pair errors from whichever element netlist is simulated, but the extracted element steps V_OC by -6.2 mV as it
+leaves calibration (a short hold run at tt), three times the hold row's budget. Nothing here comes from a model.
 
-Every figure below was printed by the whole `.ci/run` on a clean clone of commit 391a47a (run (d)): element_cal,
-hold and exit at ngspice's default chgtol, dac, ripple, range and startup at chgtol 1e-12.
+Every figure below was printed by the whole `.ci/run` on a clean clone of commit de3052a (run (e)): element_cal and
+exit at ngspice's default chgtol, hold at the default until eight cycles after the exit and 1e-12 after, dac,
+ripple, range and startup at chgtol 1e-12.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -28,7 +30,7 @@ hold and exit at ngspice's default chgtol, dac, ripple, range and startup at chg
 | settle (own row) | at most 12 ns | 7.08 | 6.34 | 6.90 | schematic, element_cal | met |
 | settle (extracted) | at most 12 ns | 12.67 | 12.93 | 13.87 | extracted, element_cal | missed, pending |
 | residual_mc (3 seeds, tt) | at most 0.03 % | 0.0035, 0.0039, 0.0100 | | | schematic, element_cal | met |
-| hold | at most 2 mV | 0.175 | 0.923 | 0.131 | schematic, hold | met |
+| hold | at most 2 mV | 0.148 | 0.904 | 0.123 | schematic, hold | met |
 | exit_step (own row) | at most 1 mV | 0.325 | 0.102 | 0.157 | schematic, exit | met; 17.5, 24.5 and 18.4 mV under the planted fault |
 | range | at least 1.2 % of C_DAC | | 2.93 | | schematic, range | met |
 | function_tt, function | at most 0.025 % FS | 0.0143 | 0.0123 | 0.0174 | schematic, dac | met |
@@ -46,7 +48,8 @@ The crossed corners were run once outside CI, on the first-cut netlist (each blo
 105 C, ff 1.89 V -40 C, ff 1.71 V 105 C, and tt with resistors and capacitors high and low). Two cases bound.
 The summing amplifier had a second stable state at ff and -40 C. It is mended, and its own rows now hold it.
 Ripple at ss, 1.71 V and 105 C read 0.1197 % FS, and that case stays in `signoff/pending`. element_cal at ss,
-1.71 V and 105 C reads 0.0044 % on the schematic with the S7 change, far from its limit.
+1.71 V and 105 C reads 0.0049 % on the schematic of commit de3052a (one run outside CI, 0.0043 % at reltol 1e-4),
+far from its limit.
 
 The last line of `signoff run` decides: only SIGNOFF PASS is signed off. Everything not met stands in
 `signoff/pending`, which `make test` prints.
@@ -115,8 +118,8 @@ CI runs every bench of `signoff/logeven.toml` at tt, ss_cold and ff_hot, the thr
 stretch point, the crossed-corner stability rows and the exit bench with its planted fault (S7 past its exit
 latch), and beside it `signoff/element.toml`: DRC, LVS and extraction of the drawn element, element_cal on the
 extracted element at the three corners, and the planted layout fault. `.ci/run` prints its own time. The two
-configurations run side by side, with the tests beside them. Run (d) took 5680 s (95 minutes) on the 8-core
-machine, inside the 120-minute limit but over the 60 we aim at. Every transient runs at reltol 1e-3 with KLU. dac,
+configurations run side by side, with the tests beside them. Run (e) took 5922 s (99 minutes) on the 8-core
+machine, inside the 120-minute limit but over the 60 we aim at, and run (d) on commit 391a47a 5680 s. Every transient runs at reltol 1e-3 with KLU. dac,
 ripple, range and startup run at chgtol 1e-12. element_cal and exit run at ngspice's default, because they read held
 charge across an exit from calibration, and hold runs the default until eight cycles after the exit and 1e-12 for
 the rest of the hold. The checks of these settings against tighter runs are in the note *Simulation cost of

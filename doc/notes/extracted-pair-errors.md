@@ -105,6 +105,13 @@ V_OC by 6.2 mV within 20 cycles of use, over the 2 mV of the hold row. The pair 
 half leakier and take 0.8 mV off with the n half leakier, so on the extracted element the sign of the pairs still
 matters and the p half leakier is still the worse. These are short runs at tt only, not the hold row's figure.
 
+The same short copy with V_OC written out every step (no pair-error include, extracted element, tt,
+`signoff sim build/exp/exp.toml xhold20e --corner tt -j 1`) shows where the 6.2 mV goes. V_OC at the end of
+phase 2 still climbs about 1 mV a cycle through the last calibration cycles (154.31, 155.36 and 156.39 mV in
+cycles 65 to 67, after 64 cycles of calibration), falls to 150.12 mV in the first cycle in use and then stays at
+150.21 mV to the last digit for 19 cycles. It is an exit step, not a drift. On the schematic the exit bench
+reads 0.33 mV at tt.
+
 The same short deck run as a deck bench on the extracted element (build/exp/deck_short_ext.toml, the layout key
 added to deck_short.toml) shows what the schematic names do there. Every alter line of the element failed, and
 signoff voided the run on "Error: no such device or model name m.xe0.xel.xbph.xn.msky130_fd_pr__nfet_01v8" and

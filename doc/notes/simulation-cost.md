@@ -132,7 +132,11 @@ analysis returns its pause code and resumes). Each run below is `signoff sim sig
 | ff_hot | 0.131 mV | 0.123 mV | 48 / 32 |
 
 The looser hold reads 0.01 to 0.03 mV lower at every corner, under 2 % of the 2 mV limit. The wall times
-compare only roughly: CI carried 11 to 12 runs on the 8 cores, these runs 8 to 9.
+compare only roughly: CI carried 11 to 12 runs on the 8 cores, these runs 8 to 9. The whole CI run of commit de3052a read the
+same three figures, with hold at 37, 40 and 33 minutes. In that run the unchanged element_cal decks of the first
+batch took 40 to 44 minutes against 30 to 34 in the run of 391a47a, while dac, range and the 40 MHz runs took
+the same time in both, so the machine was slower in that part of the run and the total (5922 s against
+5680 s) does not show the saving.
 
 ### Charge tolerance by part of element_cal: tried, not taken
 
