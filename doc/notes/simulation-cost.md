@@ -159,7 +159,10 @@ At ff_hot the error of the looser part decays with the calibration loop, as N gr
 it does not: N = 96 still reads 0.0040 % of Q_u above the reference, over the tenth of the limit that the
 tolerance may cost. The twin is in use and holding through element 0's 256 cycles, and its 128 cycles of
 calibration leave about 4 % of whatever state it starts from (0.975 to the 128th power), so a hold error of
-the looser tolerance at 105 C may survive into the residual. We have not run the case that separates this.
+the looser tolerance at 105 C may survive into the residual. The same bench with the twin calibrating 256 cycles
+in place of 128 (default tolerance, scratch stimulus) read 0.0103 % at ss, 1.71 V and 105 C against 0.00486 %,
+so the figure there does depend on the twin's calibration length. That run also leaves element 0 holding 128
+cycles longer at 105 C before the windows, and the two parts are not separated yet.
 The 1 ns step moved the settling time by -0.24 ns at tt and +0.8 ns at slow-hot, and the pole by -0.0006 at
 ff_hot. element_cal therefore keeps the default tolerance and the 0.5 ns step. With N = 96 the saving would
 have been about 14 % a run.
