@@ -211,7 +211,9 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
        share the error of their total size. On the extracted cell the input fingers' delvto moved by
        +-6.59 mV (note *Hold and ripple: the fixed pair errors on the extracted element*).
        signoff/logeven.toml still simulates the schematic element, because on the extracted element a
-       short hold run with no pair error steps V_OC by -6.2 mV as it leaves calibration.
+       short hold run with no pair error steps V_OC by -6.2 mV as it leaves calibration: the hold deck's
+       fixed launch of cal and the drawn S7 path open S7 on p1's rising edge (note *Element: the drawn
+       element's exit step*).
      - ``tests/test_mismatch.py``, ``tests/test_fixed_pairs.py``; pending element_mismatch
    * - R23
      - ``stab_cal`` builds the element's networks from its files and could lose them with the layout key.

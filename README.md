@@ -14,8 +14,9 @@ The element is drawn (`layout/element.py`, picture in `doc/layout.png`), checked
 configurations judge the design. `signoff/element.toml` holds the specification's first row and the settling row
 on the extracted element, which is its only listed cell; the bench takes the cells around it from its own
 includes. `signoff/logeven.toml` holds every row on the schematic for now. Its hold and ripple benches write their
-fixed pair errors from whichever element netlist is simulated, but the extracted element steps V_OC by -6.2 mV as it
-leaves calibration (a short hold run at tt), three times the hold row's budget. Nothing here comes from a model.
+fixed pair errors from whichever element netlist is simulated, but in a short hold run at tt the extracted element
+steps V_OC by -6.2 mV as it leaves calibration, because the deck's fixed launch of cal and the drawn S7 path put S7's
+opening on p1's rising edge (note *Element: the drawn element's exit step*). Nothing here comes from a model.
 
 Every figure below was printed by the whole `.ci/run` on a clean clone of commit de3052a (run (e)): element_cal and
 exit at ngspice's default chgtol, hold at the default until eight cycles after the exit and 1e-12 after, dac,
