@@ -162,7 +162,11 @@ calibration leave about 4 % of whatever state it starts from (0.975 to the 128th
 the looser tolerance at 105 C may survive into the residual. The same bench with the twin calibrating 256 cycles
 in place of 128 (default tolerance, scratch stimulus) read 0.0103 % at ss, 1.71 V and 105 C against 0.00486 %,
 so the figure there does depend on the twin's calibration length. That run also leaves element 0 holding 128
-cycles longer at 105 C before the windows, and the two parts are not separated yet.
+cycles longer at 105 C before the windows. A third run kept the twin's 128 cycles and added 128 cycles with both
+elements in use before the windows, and read 0.00484 %, so a longer hold of both moves nothing. The difference
+is then the twin's own convergence, unless element 0 alone droops by about 0.005 % of Q_u in 6.4 us, which the
+hold figures make unlikely (0.12 mV over 51.2 us at ff_hot, about 0.0006 %). The locked corners have not been
+run with the longer twin calibration.
 The 1 ns step moved the settling time by -0.24 ns at tt and +0.8 ns at slow-hot, and the pole by -0.0006 at
 ff_hot. element_cal therefore keeps the default tolerance and the 0.5 ns step. With N = 96 the saving would
 have been about 14 % a run.
