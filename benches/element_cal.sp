@@ -17,7 +17,9 @@ Logeven element calibration: residual charge error and per-sample pole
 
 * only what the measures read, to keep the run's memory small
 .save v(outp) v(outn) v(sump) v(sumn) v(xe0.xel.vocp) v(xe0.xel.vocn)
-.tran 0.2n {(window_end+1)*T} 0 0.5n
+* a 1 ns maximum step: the quiet parts of each phase need no finer points (note: simulation cost of
+* element_cal)
+.tran 0.2n {(window_end+1)*T} 0 1n
 
 * V_OC OF ELEMENT 0
 * taken at the end of phase 2, 20, 60 and 100 cycles into its calibration

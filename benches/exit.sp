@@ -1,6 +1,6 @@
 Logeven exit: step of V_OC when an element leaves calibration
 
-* Element 0, built 1% high, calibrates 96 cycles, leaves calibration and delivers toggling data
+* Element 0, built 1% high, calibrates 48 cycles, leaves calibration and delivers toggling data
 * for four cycles. V_OC is taken differentially at the end of phase 2, where the C_CAL plates read it.
 
 .param period_ns=50
@@ -12,14 +12,8 @@ Logeven exit: step of V_OC when an element leaves calibration
 .option chgtol=1e-14
 .include stim/exit.inc
 
-* LAUNCH FROM DCLK
-* cal0 and d0 come from kit flops on dclk and buf_2, as from the sequencer, so the mode change lands
-* in phase 1 where the sequencer puts it. A fixed launch 3 ns after clk comes before p1 at ss_cold.
-xlcal0 dclk cal0_next 0 0 vdd vdd cal0_q sky130_fd_sc_hd__dfxtp_1
-xld0 dclk d0_next 0 0 vdd vdd d0_q sky130_fd_sc_hd__dfxtp_1
-xbcal0 cal0_q 0 0 vdd vdd cal0 sky130_fd_sc_hd__buf_2
-xbd0 d0_q 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
-
+xlcal0 cal0_next cal0 dclk vdd launch
+xld0 d0_next d0 dclk vdd launch
 xe0 cal0 d0 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err=0.01
 * bias lines of the absent elements
 vib1 ibc1 0 1.1

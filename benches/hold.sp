@@ -15,6 +15,8 @@ Logeven hold: V_OC drift from the last calibration cycle through 51.2 us of use
 * leakier and -1 the n half
 .param leak_side=1
 .include stim/mismatch_hold.inc
+xlcal0 cal0_next cal0 dclk vdd launch
+xld0 d0_next d0 dclk vdd launch
 xe0 cal0 d0 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err=0.01
 * bias lines of the absent elements
 vib1 ibc1 0 1.1
@@ -28,7 +30,8 @@ xarray7 busp busn vrefn vrefn vcm vcm element_caps
 
 * only what the measures read, to keep the run's memory small
 .save v(xe0.xel.vocp) v(xe0.xel.vocn)
-.tran 0.2n {(hold_end+1)*T} 0 0.5n
+* a 1 ns maximum step, as in element_cal (note: simulation cost of element_cal)
+.tran 0.2n {(hold_end+1)*T} 0 1n
 
 .meas tran voc_last_cal_p find v(xe0.xel.vocp) at={last_cal*T+0.95*T}
 .meas tran voc_last_cal_n find v(xe0.xel.vocn) at={last_cal*T+0.95*T}

@@ -20,7 +20,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 C_CAL_UM2 = (3.524 + 0.15) ** 2
 C_HOLD_UM2 = (22.2 + 0.15) ** 2
 
-WINDOW = 32          # cycles of each opposite-data window in element_cal
 FULL_SCALE = 14      # unit charges from code 0 to code 7
 SETTLE_BAND = 0.010  # volts, for startup
 KICK_BAND = 0.001    # volts of differential V_OC, for element_cal
@@ -64,12 +63,15 @@ def read_table(path, columns):
 
 
 # ELEMENT_CAL
-def residual_pct(vint_unit, vint_mid, vint_a, vint_b, vint_end, window=WINDOW):
+def residual_pct(vint_unit, vint_mid, vint_a, vint_b, vint_end, window):
     """Signed charge difference of element 0 against its twin, in % of the unit charge.
 
     One cycle with both elements at +1 and one at -1 give four unit charges on C_INT. The two
-    opposite-data windows differ by 2 window (q0 - q1), and whatever both share cancels.
+    opposite-data windows of `window` cycles each differ by 2 window (q0 - q1), and whatever both
+    share cancels.
     """
+    if window < 1 or window != int(window):
+        raise MeasureError(f"{window:g} cycles in a window")
     unit = ((vint_mid - vint_unit) - (vint_a - vint_mid)) / 4
     if unit == 0:
         raise MeasureError("the unit cycles moved the integrator by nothing")
@@ -90,7 +92,7 @@ def pole_predicted():
 
 
 def residual(values):
-    signed = residual_pct(*need(values, "vint_unit", "vint_mid", "vint_a", "vint_b", "vint_end"))
+    signed = residual_pct(*need(values, "vint_unit", "vint_mid", "vint_a", "vint_b", "vint_end", "window_cycles"))
     return {"residual_pct": abs(signed), "residual_signed_pct": signed}
 
 
@@ -101,7 +103,11 @@ def calibration(values):
 
 def kick(time, wave, start, end, band=KICK_BAND):
     """Largest departure of wave from its value at end, between start and end, and the time from start
-    until the wave last leaves the band around that value (0 if it never does)."""
+    until the wave last leaves the band around that value (0 if it never does).
+
+    The exit from the band is interpolated between the simulator's points, which lie up to the maximum
+    step apart in the slow tail.
+    """
     time, wave = np.asarray(time, float), np.asarray(wave, float)
     if start < time[0] or end > time[-1] or end <= start:
         raise MeasureError(f"the window {start:g} to {end:g} s is not inside the run")
@@ -111,8 +117,12 @@ def kick(time, wave, start, end, band=KICK_BAND):
     departure = np.interp(points, time, wave) - final
     peak = departure[np.argmax(np.abs(departure))]
     outside = np.nonzero(np.abs(departure) > band)[0]
-    settle = points[outside[-1] + 1] - start if len(outside) else 0.0
-    return peak, settle
+    if not len(outside):
+        return peak, 0.0
+    last = outside[-1]
+    edge = np.sign(departure[last]) * band
+    fraction = (departure[last] - edge) / (departure[last] - departure[last + 1])
+    return peak, points[last] + fraction * (points[last + 1] - points[last]) - start
 
 
 def element_cal(values, folder):
@@ -224,9 +234,9 @@ def exit_step(values):
 
 
 def correction_range(values):
-    built, = need(values, "built_pct")
-    high = residual_pct(*need(values, "high_unit", "high_mid", "high_a", "high_b", "high_end"))
-    low = residual_pct(*need(values, "low_unit", "low_mid", "low_a", "low_b", "low_end"))
+    built, window = need(values, "built_pct", "window_cycles")
+    high = residual_pct(*need(values, "high_unit", "high_mid", "high_a", "high_b", "high_end"), window)
+    low = residual_pct(*need(values, "low_unit", "low_mid", "low_a", "low_b", "low_end"), window)
     up, down = correction_pct(built, high), correction_pct(built, low)
     return {"corr_high_pct": up, "corr_low_pct": down, "corr_pct": min(up, down)}
 

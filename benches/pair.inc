@@ -1,6 +1,10 @@
 * Element 0, built high by err0, and its nominal twin, element 1, with the integrator samples
 * that the residual measurement needs (cycle numbers from the stimulus file).
 
+xlcal0 cal0_next cal0 dclk vdd launch
+xld0 d0_next d0 dclk vdd launch
+xlcal1 cal1_next cal1 dclk vdd launch
+xld1 d1_next d1 dclk vdd launch
 xe0 cal0 d0 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err={err0}
 xe1 cal1 d1 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc1 vdd 0 slice err={err1}
 * bias lines of the absent elements
@@ -38,4 +42,5 @@ vib7 ibc7 0 1.1
 .meas tran vint_mid_on find v(outn) at={(unit_start+1)*T+0.4*T}
 .meas tran vint_mid_sn find v(sumn) at={(unit_start+1)*T+0.4*T}
 .meas tran vint_mid param='vint_mid_op-vint_mid_sp-vint_mid_on+vint_mid_sn'
+.meas tran window_cycles param='window_b-window_a'
 

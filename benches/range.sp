@@ -9,6 +9,12 @@ Logeven correction range: elements built 3% high and 3% low
 .param built=0.03
 .include rig.inc
 .include stim/range.inc
+xlcal0 cal0_next cal0 dclk vdd launch
+xld0 d0_next d0 dclk vdd launch
+xlcal1 cal1_next cal1 dclk vdd launch
+xld1 d1_next d1 dclk vdd launch
+xlcal2 cal2_next cal2 dclk vdd launch
+xld2 d2_next d2 dclk vdd launch
 xe0 cal0 d0 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err={built}
 xe1 cal1 d1 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc1 vdd 0 slice err={-built}
 xe2 cal2 d2 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc2 vdd 0 slice err=0
@@ -21,7 +27,8 @@ vib7 ibc7 0 1.1
 
 * only what the measures read, to keep the run's memory small
 .save v(outp) v(outn) v(sump) v(sumn) v(xe0.xel.vocp) v(xe0.xel.vocn) v(xe1.xel.vocp) v(xe1.xel.vocn)
-.tran 0.2n {(we_l+1)*T} 0 0.5n
+* the maximum step of element_cal, whose measurement this bench repeats
+.tran 0.2n {(we_l+1)*T} 0 1n
 
 .meas tran high_unit_op find v(outp) at={unit_h*T+0.4*T}
 .meas tran high_unit_sp find v(sump) at={unit_h*T+0.4*T}
@@ -80,6 +87,7 @@ vib7 ibc7 0 1.1
 .meas tran voc_low_n find v(xe1.xel.vocn) at={unit_h*T+0.95*T}
 .meas tran voc_low param='voc_low_p-voc_low_n'
 .meas tran built_pct param='100*built'
+.meas tran window_cycles param='wb_h-wa_h'
 
 .control
 set num_threads=1

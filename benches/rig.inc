@@ -33,6 +33,19 @@ cloadn outn 0 1p
 cwbusp busp 0 50f
 cwbusn busn 0 50f
 
+* MODE LAUNCH
+* cal and d change on dclk and reach element_ctl through buf_2, as the sequencer's outputs do, so a
+* mode change lands early in phase 1 at every corner. The stimulus sets next in phase 2 of the cycle
+* before. The register is a sampling switch that passes next while dclk is high, with about 0.3 ns to
+* mid-swing, like the sequencer's model in the whole-circuit benches. A kit flop here made element_cal
+* 30% slower.
+.subckt launch next out dclk vdd
+sreg next held dclk 0 launchreg
+creg held 0 10f
+xbuf held 0 0 vdd vdd out sky130_fd_sc_hd__buf_2
+.model launchreg sw vt={0.5*vdd} vh=0.05 ron=40k roff=1e12
+.ends launch
+
 * ONE ELEMENT WITH ITS SWITCH LOGIC
 .subckt slice cal d rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ib vdd vss err=0
 xctl cal d rstb p1 p1b p2 p2b p7 s3 s3b s45 s45b s6 s6b s7 s7b dhi dhib dlo dlob cv cvb cd cdb cx cxb ro rob mu mub vdd vss element_ctl

@@ -9,6 +9,8 @@ Logeven start-up: bias, summing integrator, one element and clocks from a 5 us s
 .include rig.inc
 .param ramp=5u clk_start=5u
 .include stim/startup.inc
+xlcal0 cal0_next cal0 dclk vdd launch
+xld0 d0_next d0 dclk vdd launch
 xe0 cal0 d0 rstb p1 p1b p2 p2b p7 busp busn calp caln vrefp vrefn vcm ibc0 vdd 0 slice err=0.01
 vib1 ibc1 0 1.1
 vib2 ibc2 0 1.1

@@ -11,38 +11,56 @@ import measure  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def windows(difference, unit=0.09, offset=0.0013, start=0.02, window=32):
-    """Integrator samples of element_cal for a known charge difference (in units) and a shared offset."""
+def windows(difference, unit=0.09, offset=0.0013, start=0.02, window=16):
+    """Integrator samples of element_cal for a known charge difference (in units) and a shared offset,
+    followed by the window length."""
     mid = start + 2 * unit + offset
     a = mid - 2 * unit + offset
     b = a + window * (difference * unit + offset)
     end = b + window * (-difference * unit + offset)
-    return start, mid, a, b, end
+    return start, mid, a, b, end, window
+
+
+SAMPLES = ["vint_unit", "vint_mid", "vint_a", "vint_b", "vint_end", "window_cycles"]
 
 
 # RESIDUAL
+@pytest.mark.parametrize("window", [16, 32])
 @pytest.mark.parametrize("difference", [0.0003, -0.0003, 0.01, -0.0001])
-def test_residual_known_answer(difference):
-    assert measure.residual_pct(*windows(difference)) == pytest.approx(100 * difference, rel=1e-9)
+def test_residual_known_answer(difference, window):
+    assert measure.residual_pct(*windows(difference, window=window)) == pytest.approx(100 * difference, rel=1e-9)
+
+
+def test_residual_reads_the_window_length():
+    # samples of 32-cycle windows read with a 16-cycle length give twice the difference
+    *samples, _ = windows(0.0003, window=32)
+    assert measure.residual_pct(*samples, 16) == pytest.approx(0.06, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.residual_pct(*samples, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.residual_pct(*samples, 15.5)
 
 
 def test_residual_ignores_integrator_sign():
-    values = [-value for value in windows(0.0003)]
-    assert measure.residual_pct(*values) == pytest.approx(0.03, rel=1e-9)
+    *samples, window = windows(0.0003)
+    assert measure.residual_pct(*[-value for value in samples], window) == pytest.approx(0.03, rel=1e-9)
 
 
 def test_residual_figure_is_magnitude_and_keeps_sign_apart():
-    names = ["vint_unit", "vint_mid", "vint_a", "vint_b", "vint_end"]
-    values = dict(zip(names, windows(-0.0002)))
+    values = dict(zip(SAMPLES, windows(-0.0002)))
     values |= {"voc_1": 0.1, "voc_2": 0.15, "voc_3": 0.175, "pole_cycles": 40}
     figures = measure.calibration(values)
     assert figures["residual_pct"] == pytest.approx(0.02)
     assert figures["residual_signed_pct"] == pytest.approx(-0.02)
 
 
-def test_residual_without_unit_step_fails():
+def test_residual_without_unit_step_or_window_fails():
     with pytest.raises(measure.MeasureError):
-        measure.residual_pct(0.1, 0.1, 0.1, 0.2, 0.3)
+        measure.residual_pct(0.1, 0.1, 0.1, 0.2, 0.3, 16)
+    values = dict(zip(SAMPLES, windows(0.0002)))
+    del values["window_cycles"]
+    with pytest.raises(measure.MeasureError):
+        measure.residual(values)
 
 
 # POLE
@@ -75,6 +93,16 @@ def test_kick_known_answer(amplitude):
     assert settle == pytest.approx(2e-9 + tau * math.log(0.02 / 0.001), abs=2e-11)
 
 
+@pytest.mark.parametrize("amplitude", [0.02, -0.02])
+def test_kick_settling_is_interpolated_between_coarse_points(amplitude):
+    # points 0.5 ns apart, as the maximum step leaves them in the tail
+    time = np.arange(0, 50.01e-9, 0.5e-9)
+    tau, step = 2e-9, 27.25e-9
+    wave = 0.1 + np.where(time >= step, amplitude * np.exp(-(time - step) / tau), 0.0)
+    peak, settle = measure.kick(time, wave, 25e-9, 47.5e-9)
+    assert settle == pytest.approx(2.25e-9 + tau * math.log(0.02 / 0.001), abs=0.03e-9)
+
+
 def test_kick_that_stays_in_the_band_settles_at_once():
     time = np.linspace(0, 50e-9, 501)
     peak, settle = measure.kick(time, 0.1 + 0.0002 * np.sin(time * 1e9), 25e-9, 47.5e-9)
@@ -88,7 +116,7 @@ def test_kick_outside_the_run_fails():
 
 
 def test_element_cal_without_waveform_fails(tmp_path):
-    values = dict(zip(["vint_unit", "vint_mid", "vint_a", "vint_b", "vint_end"], windows(0.0002)))
+    values = dict(zip(SAMPLES, windows(0.0002)))
     values |= {"voc_1": 0.1, "voc_2": 0.15, "voc_3": 0.175, "pole_cycles": 40, "period_s": 50e-9, "settle_cycle": 258}
     with pytest.raises(measure.MeasureError):
         measure.element_cal(values, tmp_path)
@@ -245,3 +273,17 @@ def test_droop_and_correction():
     assert measure.droop_mv(0.1985, 0.2) == pytest.approx(1.5)
     assert measure.correction_pct(3.0, -1.6) == pytest.approx(1.4)
     assert measure.correction_pct(-3.0, 1.2) == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("high, low", [(-0.016, 0.012), (0.012, -0.016)])
+def test_correction_range_takes_the_smaller_direction(high, low):
+    values = {"built_pct": 3.0}
+    for side, difference in (("high", high), ("low", low)):
+        values |= {f"{side}_{name}": sample for name, sample in zip(["unit", "mid", "a", "b", "end"], windows(difference))}
+    values["window_cycles"] = 16
+    figures = measure.correction_range(values)
+    assert figures["corr_pct"] == pytest.approx(1.4, rel=1e-9)
+    assert sorted([figures["corr_high_pct"], figures["corr_low_pct"]]) == pytest.approx([1.4, 1.8])
+    del values["window_cycles"]
+    with pytest.raises(measure.MeasureError):
+        measure.correction_range(values)

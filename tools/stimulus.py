@@ -28,6 +28,12 @@ def pwl(name, node, levels, launch):
     return "\n".join(lines)
 
 
+def launched(name, node, levels):
+    """A level for each cycle on the input of a flop clocked by dclk (node_next), set up in phase 2 of the
+    cycle before the one that it drives, so the level changes where the sequencer's outputs change."""
+    return pwl(name, f"{node}_next", levels[1:] + levels[-1:], "0.75*T")
+
+
 def alternate(count, first=1):
     return [(first + index) % 2 for index in range(count)]
 
@@ -38,7 +44,7 @@ RESET = 4
 CAL_FIRST = 256
 CAL_TWIN = 128
 UNIT = 2
-WINDOW = 32
+WINDOW = 16
 
 
 def element_cal(calibrate=True):
@@ -55,8 +61,8 @@ def element_cal(calibrate=True):
     d1 += [1, 0] + [0] * WINDOW + [1] * WINDOW
     rst = [0] * RESET + [1] * (len(cal0) - RESET)
     body = [pwl("rst", "rst_n", rst, "0.5n"),
-            pwl("cal0", "cal0", cal0, "3n"), pwl("d0", "d0", d0, "3n"),
-            pwl("cal1", "cal1", cal1, "3n"), pwl("d1", "d1", d1, "3n")]
+            launched("cal0", "cal0", cal0), launched("d0", "d0", d0),
+            launched("cal1", "cal1", cal1), launched("d1", "d1", d1)]
     params = (f".param unit_start={start} window_a={start + UNIT} window_b={start + UNIT + WINDOW} "
               f"window_end={start + UNIT + 2 * WINDOW} pole_first={RESET + 20} pole_step=40 "
               f"settle_cycle={RESET + first - 2}")
@@ -74,28 +80,22 @@ def hold():
     d0 = [1] * (RESET + HOLD_CAL) + alternate(HOLD_USE + 1)
     rst = [0] * RESET + [1] * (len(cal0) - RESET)
     params = f".param last_cal={RESET + HOLD_CAL - 1} hold_end={RESET + HOLD_CAL + HOLD_USE - 1}"
-    body = [pwl("rst", "rst_n", rst, "0.5n"), pwl("cal0", "cal0", cal0, "3n"), pwl("d0", "d0", d0, "3n")]
+    body = [pwl("rst", "rst_n", rst, "0.5n"), launched("cal0", "cal0", cal0), launched("d0", "d0", d0)]
     return HEADER + params + "\n" + "\n".join(body) + "\n"
 
 
 # EXIT
-EXIT_CAL = 96
+EXIT_CAL = 48
 EXIT_USE = 4
 
 
 def leaving():
-    """Element 0 calibrates, leaves calibration and then delivers toggling data for a few cycles.
-
-    cal0 and d0 are the inputs of flops clocked by dclk, so each level is launched in phase 2 of the
-    cycle before the one that it drives.
-    """
+    """Element 0 calibrates, leaves calibration and then delivers toggling data for a few cycles."""
     cal0 = [0] * RESET + [1] * EXIT_CAL + [0] * EXIT_USE
     d0 = [1] * (RESET + EXIT_CAL) + alternate(EXIT_USE)
     rst = [0] * RESET + [1] * (len(cal0) - RESET)
     params = f".param last_cal={RESET + EXIT_CAL - 1} use_cycles={EXIT_USE}"
-    body = [pwl("rst", "rst_n", rst, "0.5n"),
-            pwl("cal0", "cal0_next", cal0[1:] + cal0[-1:], "0.75*T"),
-            pwl("d0", "d0_next", d0[1:] + d0[-1:], "0.75*T")]
+    body = [pwl("rst", "rst_n", rst, "0.5n"), launched("cal0", "cal0", cal0), launched("d0", "d0", d0)]
     return HEADER + params + "\n" + "\n".join(body) + "\n"
 
 
@@ -132,7 +132,7 @@ def correction_range():
                       for name, offset in (("unit", 0), ("wa", UNIT), ("wb", UNIT + WINDOW), ("we", UNIT + 2 * WINDOW)))
     body = [pwl("rst", "rst_n", rst, "0.5n")]
     for index in range(3):
-        body += [pwl(f"cal{index}", f"cal{index}", cal[index], "3n"), pwl(f"d{index}", f"d{index}", data[index], "3n")]
+        body += [launched(f"cal{index}", f"cal{index}", cal[index]), launched(f"d{index}", f"d{index}", data[index])]
     return HEADER + ".param " + params + "\n" + "\n".join(body) + "\n"
 
 
@@ -180,7 +180,7 @@ def startup():
     """Reset held through the 5 us supply ramp, then element 0 calibrates."""
     rst = [0] * STARTUP_RESET + [1] * (STARTUP_RUN - STARTUP_RESET)
     cal0 = [0] * (STARTUP_RESET + 1) + [1] * (STARTUP_RUN - STARTUP_RESET - 1)
-    body = [pwl("rst", "rst_n", rst, "0.5n"), pwl("cal0", "cal0", cal0, "3n"), pwl("d0", "d0", [1] * STARTUP_RUN, "3n")]
+    body = [pwl("rst", "rst_n", rst, "0.5n"), launched("cal0", "cal0", cal0), launched("d0", "d0", [1] * STARTUP_RUN)]
     return HEADER + f".param run_cycles={STARTUP_RUN}\n" + "\n".join(body) + "\n"
 
 

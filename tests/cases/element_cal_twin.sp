@@ -7,14 +7,14 @@ Logeven residual measurement: uncalibrated twin built 0.03% high
 .param T={period_ns*1n}
 .param err0=0.0003 err1=0
 .include ../../benches/rig.inc
-* the charge tolerance of benches/element_cal.sp, whose measurement this case checks
+* the charge tolerance and maximum step of benches/element_cal.sp, whose measurement this case checks
 .option chgtol=1e-14
 .include ../../benches/pair.inc
 .include ../../benches/stim/element_cal_twin.inc
 
 * only what the measures read, to keep the run's memory small
 .save v(outp) v(outn) v(sump) v(sumn)
-.tran 0.2n {(window_end+1)*T} 0 0.5n
+.tran 0.2n {(window_end+1)*T} 0 1n
 
 .control
 set num_threads=1
