@@ -38,9 +38,11 @@ module sequencer (
     // REGISTERS
     always_ff @(posedge dclk or negedge rst_n) begin
         if (!rst_n) begin
+            // Half the elements at +1 and half at -1: the array then delivers no net charge
+            // while C_INT is being cleared, and the integrator leaves reset at zero.
             count <= '0;
             cal   <= '0;
-            d     <= '0;
+            d     <= 8'b0101_0101;
             ready <= 1'b0;
         end else begin
             count <= count + 1'b1;
