@@ -247,8 +247,10 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
      - ripple at ss, 1.71 V and 105 C: 0.1197% FS against 0.1. The ripple codes take the integrator
        0.585 V per side, past the summing amplifier's 0.35 V swing, where its gain follows the supply.
      - serious
-     - Open (note *Summing amplifier: output swing at ss, 1.71 V and 105 C*).
-     - pending ripple_slow_hot
+     - The swing came from the integrator's state after reset, not from the codes (X8). With the
+       sequencer's reset mended the same codes keep it between -4 and +3 units, and the case reads
+       0.0306% FS.
+     - ``ripple``; one run outside CI
    * - X3
      - element_cal at ss, 1.71 V and 105 C: 0.0338% before the R12 fix.
      - serious
@@ -275,3 +277,120 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
      - S7 leaves calibration through a latch on s6b that holds while p1 is high, so it opens at the end
        of phase 1 as in every calibration cycle: 0.33, 0.10 and 0.16 mV.
      - ``exit`` (cal from kit flops on dclk), row exit_step, fault s7_early_exit
+
+Findings on the second step
+---------------------------
+
+Cases run on the landed second step, and cases read from the plan that followed it. "Open" items stand in
+``signoff/pending``; the step that takes each is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The extracted element misses the first row at ff_hot (0.0422% of Q_u). On the drawn devices
+       OTA_CAL's effective gain is near 100 against 600 on the schematic, and the residual follows it.
+     - serious
+     - Open, last step: the schematic written with the drawn fingering, OTA_CAL at 66 dB or more at
+       every locked and crossed corner with its saturated devices 100 mV from the edge.
+     - ``element_cal`` in ``signoff/element.toml``; pending element:spec:residual
+   * - R27
+     - The drawing's control lines cross the whole cell (37 to 57 fF a line), the plate edges come
+       late and V_OC settles in 12.5 to 13.9 ns against 12.
+     - serious
+     - Open, last step: local drivers beside each switch row, the halves' rows adjacent at the axis.
+     - row settle in ``signoff/element.toml``; pending element:spec:settle
+   * - R28
+     - CI ran 4.8 units of one element_cal run with CI's ngspice, with the extracted element still
+       to come in every bench.
+     - serious
+     - Partly. The lock lists the longest runs first, the element_cal and range windows are 16 cycles,
+       the exit bench calibrates 48 cycles, element_cal takes a 1 ns maximum step, and the two
+       configurations run side by side with the tests (note *Simulation cost of element_cal*, section
+       *CI in units of element_cal*). The result is in the README's cost table.
+     - CI time printed by ``.ci/run``; pending simulation_cost while over 3.5 units
+   * - R29
+     - The hold deck launched cal 3 ns after clk, and on the drawn element S7 then opened on p1's
+       rising edge (-6.2 mV).
+     - serious
+     - element_cal, hold, range, startup and exit take cal and d from dclk through the rig's launch
+       register and buf_2. The latch's own margin on the extracted element is open for the last step.
+     - those benches at every corner; the exit bench on the extracted element (last step)
+   * - R30
+     - A model bench that reruns element_cal for its agreement costs three element_cal runs a corner.
+     - serious
+     - Open, model step: one short converged scenario run by both.
+     - pending model, logeven:spec:agree
+   * - R31
+     - The model's planned equations lack OTA_CAL's finite gain, which sets the drawn element's residual.
+     - moderate
+     - Open, model step: the floor from the charge balance with the gain taken from a cause.
+     - pending model, logeven:spec:agree
+   * - R32
+     - The CPU budget left out runs and counted the landed step's core use wrongly.
+     - serious
+     - Every run CI makes is in the README's cost table with its CPU time with CI's ngspice.
+     - the README's cost table
+   * - R33
+     - The element's layout key in the models configuration before the element is mended would move
+       met rows into pending.
+     - serious
+     - The key stays out until the redrawn element meets those rows (last step).
+     - pending element_layout_key
+   * - R34
+     - No run checked the first row on the drawn cell at the crossed corners.
+     - serious
+     - element_cal on the extracted element at ss, 1.71 V, 105 C and at ff, 1.71 V, 105 C (X6, X7).
+     - rows pole_fast_hot_low_supply and settle_slow_hot in ``signoff/element.toml``
+   * - R35
+     - The twin's known answer was accepted within 0.005% at tt only.
+     - moderate
+     - ``tests/test_twin.py`` runs the uncalibrated twin at tt and at ss, 1.71 V and 105 C and holds
+       both within 0.003%, with the 16-cycle windows and the 1 ns step.
+     - ``tests/test_twin.py``
+   * - R36
+     - A 100 mV saturation margin cannot hold for the triode common-mode devices, and stab_cal judges a
+       schematic OTA_CAL whose gain differs from the drawn one.
+     - moderate
+     - Open, last step: a Vds bound for the triode devices and stab_cal on the drawn fingering.
+     - ``stab_cal``
+   * - X6
+     - The extracted element at ss, 1.71 V and 105 C settles in 14.20 ns, later than at any locked
+       corner (13.92 ns at ff_hot).
+     - serious
+     - Open with R27; the case is a row of its own.
+     - row settle_slow_hot; pending element:spec:settle_slow_hot
+   * - X7
+     - The extracted element's pole at ff, 1.71 V and 105 C is 0.97730, above every locked corner
+       (0.97687 at ff_hot); the residual there is 0.0270%, under ff_hot's.
+     - moderate
+     - Met; the case is a row of its own.
+     - row pole_fast_hot_low_supply
+   * - X8
+     - The sequencer reset d to zeros, so the array delivered -8 units a cycle into the integrator in
+       reset, which left it 3.4 units low at ss, 1.71 V and 105 C; the ripple bench then drove it
+       0.585 V a side (X2).
+     - serious
+     - The sequencer resets d to 0101_0101 and the array delivers no net charge in reset. Ripple at
+       ss, 1.71 V and 105 C reads 0.0306% FS (note *Sequencer reset: the array's charge while C_INT is
+       cleared*). X2 is closed by it.
+     - ``ripple``, ``dac``
+   * - X9
+     - The C_INT reset ties the summing amplifier's outputs to vcm with cmc held, so its unbalanced
+       current pulls vcm: the output common mode leaves reset at 0.47 V at ss_cold and 1.28 V at
+       ff_hot and needs about ten cycles.
+     - moderate
+     - Open. Joining the outputs with the CMFB running was tried and not taken in this step (note
+       *Summing amplifier: the C_INT reset pulls vcm*).
+     - pending sumamp_reset
+   * - X10
+     - ripple at ff, 1.71 V and 105 C reads 0.0649% FS, above every locked corner.
+     - moderate
+     - Met, one run outside CI; no row, since a ripple run costs 1.25 units.
+     - note *Sequencer reset: the array's charge while C_INT is cleared*

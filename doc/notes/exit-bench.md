@@ -1,9 +1,9 @@
 # Exit bench: the step of V_OC on leaving calibration
 
 The exit bench (benches/exit.sp) takes one element from the rig, built 1 % high, with the full array's
-capacitance on the bus and the bias lines of the absent elements tied off as in hold. The element calibrates 96
-cycles, which leaves V_OC within about 9 % of its final value (0.975^96), then leaves calibration and delivers
-toggling data for four cycles. V_OC is read differentially at 0.95 T, the end of phase 2, in the last
+capacitance on the bus and the bias lines of the absent elements tied off as in hold. The element calibrates 48
+cycles (96 until the section *Shorter calibration* below), which leaves V_OC within about 30 % of its final
+value (0.975^48), then leaves calibration and delivers toggling data for four cycles. V_OC is read differentially at 0.95 T, the end of phase 2, in the last
 calibration cycle and in each cycle in use. measure.py prints exit_step_mv, the largest of the four steps as a
 magnitude, and exit_signed_mv, the same step with its sign. The pair errors of the hold bench are not set, so
 the bench gives the step of the matched element. A run costs 3.5 to 5.5 CPU-minutes a corner on a loaded
@@ -89,3 +89,21 @@ A copy of element_ctl in which mu follows S3 at once, the slip first planned as 
 on the netlist before the latch. No limit separates it from the clean netlist at every corner, so it is not
 planted. The first cut's 10.9 mV at ss_cold for this slip was measured on the hold bench before S7 followed
 p7.
+
+## Shorter calibration and the rig's launch register
+
+To save CI time the element now calibrates 48 cycles instead of 96, and cal0 and d0 come from the rig's launch
+register (a sampling switch on dclk and buf_2, the same as in element_cal, hold, range and startup) instead of a
+kit flop. Steps in mV, schematic, `signoff sim signoff/logeven.toml exit --corner C`, and the same in a copy with
+the planted fault:
+
+| Corner | 96 cycles, kit flop (CI run of commit de3052a) | 48 cycles, kit flop | 48 cycles, launch register | Planted fault, 48 cycles, kit flop | Planted fault, 48 cycles, launch register |
+|---|---|---|---|---|---|
+| tt | -0.325 | -0.217 | -0.217 | 17.845 | 16.230 |
+| ss_cold | -0.102 | -0.017 | -0.014 | 20.126 | 17.682 |
+| ff_hot | -0.157 | -0.196 | -0.208 | 16.556 | 15.137 |
+
+The planted-fault columns give the magnitude that the row reads. Both the step and the fault's separation hold, and the run
+costs about half as much. signoff took the 0.017 mV at ss_cold for a figure missing its unit prefix, so the
+bench lists exit_step_mv in as_printed.
+
