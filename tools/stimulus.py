@@ -44,7 +44,9 @@ RESET = 4
 CAL_FIRST = 256
 CAL_TWIN = 128
 UNIT = 2
-WINDOW = 16
+# 16-cycle windows read a mismatch seed's residual 0.0031 % of Q_u lower than 32-cycle ones, more than a
+# tenth of the limit, so element_cal keeps 32 (note: simulation cost of element_cal)
+WINDOW = 32
 
 
 def element_cal(calibrate=True):
@@ -102,6 +104,7 @@ def leaving():
 # RANGE
 RANGE_CAL = 120
 RANGE_TWIN = 100
+RANGE_WINDOW = 16
 
 
 def correction_range():
@@ -123,13 +126,13 @@ def correction_range():
     for compared, idle in ((0, 1), (1, 0)):
         starts.append(len(cal[0]))
         for index in range(3):
-            cal[index] += [0] * (UNIT + 2 * WINDOW)
-        data[compared] += [1, 0] + [1] * WINDOW + [0] * WINDOW
-        data[2] += [1, 0] + [0] * WINDOW + [1] * WINDOW
-        data[idle] += alternate(UNIT + 2 * WINDOW)
+            cal[index] += [0] * (UNIT + 2 * RANGE_WINDOW)
+        data[compared] += [1, 0] + [1] * RANGE_WINDOW + [0] * RANGE_WINDOW
+        data[2] += [1, 0] + [0] * RANGE_WINDOW + [1] * RANGE_WINDOW
+        data[idle] += alternate(UNIT + 2 * RANGE_WINDOW)
     rst = [0] * RESET + [1] * (len(cal[0]) - RESET)
     params = " ".join(f"{name}_{side}={start + offset}" for side, start in zip("hl", starts)
-                      for name, offset in (("unit", 0), ("wa", UNIT), ("wb", UNIT + WINDOW), ("we", UNIT + 2 * WINDOW)))
+                      for name, offset in (("unit", 0), ("wa", UNIT), ("wb", UNIT + RANGE_WINDOW), ("we", UNIT + 2 * RANGE_WINDOW)))
     body = [pwl("rst", "rst_n", rst, "0.5n")]
     for index in range(3):
         body += [launched(f"cal{index}", f"cal{index}", cal[index]), launched(f"d{index}", f"d{index}", data[index])]

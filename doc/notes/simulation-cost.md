@@ -199,3 +199,70 @@ eight to eleven runs on the machine. The kick figure (the largest departure of V
 between these settings: it is the peak of a spike a few tens of ps wide, and no row reads it.
 
 On the first cut the tt pair read 0.01424 % (reltol 1e-3) and 0.01596 % (reltol 1e-4).
+
+## CI in units of element_cal
+
+CI runs the stock ngspice, about four times slower than the build that a working shell may run, and machines
+differ, so CI's cost is counted in units of one run of the landed element_cal deck (commit 4046f06) alone at tt
+with CI's build on the same machine. On the 8-core machine of this note that unit is 443 s (`FARM_NGSPICE=0
+signoff sim signoff/logeven.toml element_cal --corner tt -j 1`, nothing else running), and 440 s with seven other
+runs beside it, so running eight at once costs nothing here.
+
+### What each run costs
+
+CPU time of one run with CI's build (user seconds from `/usr/bin/time`, `signoff sim` through a scratch
+configuration with no rows, one thread a run, 8 to 11 runs on the 8 cores), on the benches that CI runs now:
+
+| Run | Runs in CI | CPU (s) | Units | Before the cuts (units) |
+|---|---|---|---|---|
+| dac, tt | 3 (tt, ss_cold, ff_hot) | 662 | 1.49 | 1.60 |
+| ripple, tt / ss_cold | 3 | 529 / 577 | 1.19 / 1.30 | 1.25 |
+| hold, tt | 3 | 451 at 0.5 ns, about 350 at 1 ns | 0.79 | 1.01 |
+| element_cal, tt / ss_cold | 3 corners and 3 seeds at tt | 388 / 427 | 0.88 / 0.96 | 0.99 |
+| element_cal at 40 MHz, tt | 3 | 374 | 0.84 | |
+| element_cal, extracted, tt | 5 (3 corners and 2 crossed) | 565 | 1.27 | 1.43 |
+| range, ss_cold | 1 | 435 at 0.5 ns, about 285 at 1 ns | 0.64 | 1.07 |
+| startup, tt | 3 | 75 | 0.17 | 0.15 |
+| exit, tt | 3, and 3 more under its fault | 39 | 0.09 | 0.16 |
+| stab_cal, stab_sum | 3, 3 and 3 crossed | 1 to 3 | 0.01 | |
+| the tests (twin at tt and slow-hot) | 1 | 78 | 0.18 | |
+
+The hold and range figures at 1 ns are scaled from the working shell's build, where the 1 ns step cut hold by
+23 % and range by 35 %. Summed over every run, both configurations need about 27 units of CPU time, which on 8
+cores cannot take less than 3.4 units.
+
+### The cuts
+
+- Windows of 16 cycles in range. In element_cal they were tried and not taken. The uncalibrated twin built
+  0.03 % high reads 0.02805 % at tt and 0.0297 % at ss, 1.71 V and 105 C with 16-cycle windows (0.5 ns step), and
+  0.03002 and 0.02974 % with the 1 ns step, inside the 0.003 % that tests/test_twin.py now holds at both corners.
+  But the mismatch seeds of residual_mc at tt read -0.02293, -0.01268 and +0.00235 % with 16-cycle windows against
+  -0.02605, -0.01296 and +0.00180 % with 32 (0.5 ns step, benches launched from dclk, `signoff sim
+  signoff/logeven.toml element_cal --corner tt` in copies of the project). The first seed moves by 0.0031 %, more
+  than a tenth of the limit, so element_cal keeps 32-cycle windows. With them and the 1 ns step the twin reads
+  0.02999 % at tt and 0.02958 % at slow-hot.
+- The exit bench calibrates 48 cycles in place of 96. The step reads 0.217, 0.014 and 0.208 mV and the planted
+  fault 16.2, 17.7 and 15.1 mV (note *Exit bench*).
+- A 1 ns maximum step in element_cal, hold and range. With it the mismatch seeds read -0.02276, -0.01227 and
+  +0.00210 % (16-cycle windows) against -0.02293, -0.01268 and +0.00235 % with 0.5 ns. Against element_cal (16-cycle
+  windows) at reltol 1e-4 with the 0.5 ns step
+  (0.00364 % at tt, 0.00344 % at ss, 1.71 V and 105 C), the CI setting reads 0.00384 and 0.00356 %, and with the
+  0.5 ns step 0.00322 and 0.00363 %. The settling time reads 6.70 and 9.16 ns against 7.33 and 9.46 ns, once the
+  band crossing is interpolated between points (measure.py); the crossing had been taken at the next point, up
+  to one step late. hold at ss_cold reads 0.229 mV with 1 ns and 0.038 mV with 0.5 ns against 0.136 mV at
+  reltol 1e-4, both inside a tenth of the 2 mV limit. range reads 2.9268 % against 2.9278 %.
+- A 2 ns step read the residual at slow-hot 0.0010 % lower than 0.5 ns for a few per cent more saving, and was not
+  taken.
+
+### Tried and not taken
+
+- range with 80 calibration cycles per element in place of 120 read 2.774 % against 2.927 %, a move of more than
+  a tenth of the 1.2 % limit.
+- The launch from dclk through a kit flop (sky130_fd_sc_hd__dfxtp_1 and buf_2, as the exit bench had it) made
+  element_cal 30 % slower (60 cycles at tt: 19.3 s against 14.9 s of analysis with the working shell's build),
+  and a latch (dlxtp_1) 19 %. The extra time goes into the 120 transistors of the four registers, not into more
+  points. An XSPICE flop with bridges, like the sequencer's model, was slower still: 25,758 accepted points
+  against 10,679. The rig's launch register is a sampling switch on dclk into buf_2, which costs 4.5 %.
+- A ripple bench with its square wave falling in the first measured cycle and 20 cycles in place of 23 read
+  0.1117 % FS at ff, 1.71 V and 105 C, where the bench in CI reads 0.0649 %, and moved the locked corners by up
+  to 0.011 % FS.
