@@ -310,10 +310,11 @@ Cases run on the landed second step, and cases read from the plan that followed 
      - CI ran 4.8 units of one element_cal run with CI's ngspice, with the extracted element still
        to come in every bench.
      - serious
-     - Partly. The lock lists the longest runs first, the element_cal and range windows are 16 cycles,
-       the exit bench calibrates 48 cycles, element_cal takes a 1 ns maximum step, and the two
-       configurations run side by side with the tests (note *Simulation cost of element_cal*, section
-       *CI in units of element_cal*). The result is in the README's cost table.
+     - Partly. The lock lists the longest runs first, range's windows are 16 cycles (element_cal keeps
+       32, since 16 moved a mismatch seed by 0.0031%), the exit bench calibrates 48 cycles, element_cal,
+       hold and range take a 1 ns maximum step, and the two configurations run side by side with the
+       tests (note *Simulation cost of element_cal*, section *CI in units of element_cal*). The whole
+       run is 4.1 units against the 3.5 aimed at; the README's cost table gives every run.
      - CI time printed by ``.ci/run``; pending simulation_cost while over 3.5 units
    * - R29
      - The hold deck launched cal 3 ns after clk, and on the drawn element S7 then opened on p1's
@@ -352,7 +353,7 @@ Cases run on the landed second step, and cases read from the plan that followed 
      - The twin's known answer was accepted within 0.005% at tt only.
      - moderate
      - ``tests/test_twin.py`` runs the uncalibrated twin at tt and at ss, 1.71 V and 105 C and holds
-       both within 0.003%, with the 16-cycle windows and the 1 ns step.
+       both within 0.003%, with the 1 ns step (0.02999% and 0.02958%).
      - ``tests/test_twin.py``
    * - R36
      - A 100 mV saturation margin cannot hold for the triode common-mode devices, and stab_cal judges a

@@ -11,46 +11,57 @@ DAC with Robust Analog Background Calibration* (Cao and Yan), Sections II and II
 ## Specification and results
 
 The element is drawn (`layout/element.py`, picture in `doc/layout.png`), checked and extracted. Two
-configurations judge the design. `signoff/element.toml` holds the specification's first row and the settling row
-on the extracted element, which is its only listed cell; the bench takes the cells around it from its own
-includes. `signoff/logeven.toml` holds every row on the schematic for now. Its hold and ripple benches write their
-fixed pair errors from whichever element netlist is simulated, but in a short hold run at tt the extracted element
-steps V_OC by -6.2 mV as it leaves calibration, because the deck's fixed launch of cal and the drawn S7 path put S7's
-opening on p1's rising edge (note *Element: the drawn element's exit step*). Nothing here comes from a model.
+configurations judge the design. `signoff/element.toml` holds the specification's first row, the settling row and
+two crossed-corner rows on the extracted element, which is its only listed cell; the bench takes the cells around
+it from its own includes. `signoff/logeven.toml` holds every row on the schematic for now, because the extracted
+element still misses rows that the schematic meets (residual at ff_hot, settling). Its hold and ripple benches
+write their fixed pair errors from whichever element netlist is simulated. Every element bench launches cal and d
+from dclk through a register and buf_2, as the sequencer does (`benches/rig.inc`, subcircuit launch). Nothing here
+comes from a model.
 
-Every figure below was printed by the whole `.ci/run` on a clean clone of commit de3052a (run (e)): element_cal and
-exit at ngspice's default chgtol, hold at the default until eight cycles after the exit and 1e-12 after, dac,
-ripple, range and startup at chgtol 1e-12.
+Every figure below was printed by the whole `.ci/run` on a clean clone of commit 7328199 with CI's ngspice (run
+(g)). element_cal and exit run at ngspice's default chgtol, hold at the default until eight cycles after the exit
+and 1e-12 after, dac, ripple, range and startup at chgtol 1e-12. element_cal, hold and range take a 1 ns maximum
+step, the other benches 0.5 ns.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| residual | at most 0.03 % of Q_u | 0.0027 | 0.0020 | 0.0046 | schematic, element_cal | met |
-| residual (extracted) | at most 0.03 % of Q_u | 0.0163 | 0.0084 | 0.0422 | extracted, element_cal | missed at ff_hot, pending |
-| pole | at most 0.98 | 0.9742 | 0.9732 | 0.9753 | schematic, element_cal | met (prediction 0.9730) |
-| pole (extracted) | at most 0.98 | 0.9757 | 0.9750 | 0.9768 | extracted, element_cal | met |
-| settle (own row) | at most 12 ns | 7.08 | 6.34 | 6.90 | schematic, element_cal | met |
-| settle (extracted) | at most 12 ns | 12.67 | 12.93 | 13.87 | extracted, element_cal | missed, pending |
-| residual_mc (3 seeds, tt) | at most 0.03 % | 0.0035, 0.0039, 0.0100 | | | schematic, element_cal | met |
-| hold | at most 2 mV | 0.148 | 0.904 | 0.123 | schematic, hold | met |
-| exit_step (own row) | at most 1 mV | 0.325 | 0.102 | 0.157 | schematic, exit | met; 17.5, 24.5 and 18.4 mV under the planted fault |
+| residual | at most 0.03 % of Q_u | 0.0038 | 0.0034 | 0.0049 | schematic, element_cal | met |
+| residual (extracted) | at most 0.03 % of Q_u | 0.0160 | 0.0076 | 0.0424 | extracted, element_cal | missed at ff_hot, pending |
+| pole | at most 0.98 | 0.9742 | 0.9733 | 0.9753 | schematic, element_cal | met (prediction 0.9730) |
+| pole (extracted) | at most 0.98 | 0.9758 | 0.9749 | 0.9768 | extracted, element_cal | met |
+| pole at ff, 1.71 V, 105 C (own row, extracted) | at most 0.98 | | | 0.9773 | extracted, element_cal | met |
+| settle (own row) | at most 12 ns | 6.70 | 6.41 | 6.44 | schematic, element_cal | met |
+| settle (extracted) | at most 12 ns | 12.31 | 12.80 | 13.75 | extracted, element_cal | missed, pending |
+| settle at ss, 1.71 V, 105 C (own row, extracted) | at most 12 ns | | 14.13 | | extracted, element_cal | missed, pending |
+| residual_mc (3 seeds, tt) | at most 0.03 % | 0.0260, 0.0125, 0.0016 | | | schematic, element_cal | met |
+| hold | at most 2 mV | 0.116 | 0.229 | 0.136 | schematic, hold | met |
+| exit_step (own row) | at most 1 mV | 0.217 | 0.014 | 0.208 | schematic, exit | met; 16.2, 17.7 and 15.1 mV under the planted fault |
 | range | at least 1.2 % of C_DAC | | 2.93 | | schematic, range | met |
-| function_tt, function | at most 0.025 % FS | 0.0143 | 0.0123 | 0.0174 | schematic, dac | met |
-| ripple | at most 0.1 % FS | 0.0067 | 0.0345 | 0.0155 | schematic, ripple | met |
+| function_tt, function | at most 0.025 % FS | 0.0119 | 0.0100 | 0.0163 | schematic, dac | met |
+| ripple | at most 0.1 % FS | 0.0037 | 0.0370 | 0.0088 | schematic, ripple | met |
 | idd | at most 2 mA | 1.761 | | | schematic, dac | met |
 | stability_sum, _cm | 60 and 45 deg | 68.6, 58.0 | 70.7, 53.9 | 65.1, 62.6 | schematic, stab_sum | met |
 | stability_sum at ff, 1.89 V, -40 C (own rows) | 60 and 45 deg | | | 67.6, 62.3 | schematic, stab_sum | met |
 | stability_sum_cm at ss, 1.71 V, 105 C (own row) | 45 deg | | 53.4 | | schematic, stab_sum | met |
 | stability_cal, _cm | 60 and 45 deg | 85.0, 92.8 | 62.5, 67.9 | 88.9, 90.2 | schematic, stab_cal | met |
-| startup | at most 5 us | 2.1 | 3.05 | 1.2 | schematic, startup | met |
+| startup | at most 5 us | 2.05 | 3.05 | 1.2 | schematic, startup | met |
 | inl, agree, logic and flow rows | | | | | model, logic, flow | not built yet, pending |
-| residual_40mhz, pole_40mhz (stretch) | 0.03 % and 0.98 at 40 MHz | 0.0106, 0.9798 | 0.0055, 0.9811 | 0.0202, 0.9804 | schematic, element_cal | printed, gates nothing |
+| residual_40mhz, pole_40mhz (stretch) | 0.03 % and 0.98 at 40 MHz | 0.0029, 0.9799 | 0.0811, 0.9815 | 0.0172, 0.9804 | schematic, element_cal | printed, gates nothing; missed at ss_cold |
 
-The crossed corners were run once outside CI, on the first-cut netlist (each block's shortest bench at ss 1.71 V
-105 C, ff 1.89 V -40 C, ff 1.71 V 105 C, and tt with resistors and capacitors high and low). Two cases bound.
-The summing amplifier had a second stable state at ff and -40 C. It is mended, and its own rows now hold it.
-Ripple at ss, 1.71 V and 105 C read 0.1197 % FS, and that case stays in `signoff/pending`. element_cal at ss,
-1.71 V and 105 C reads 0.0049 % on the schematic of commit de3052a (one run outside CI, 0.0043 % at reltol 1e-4),
-far from its limit.
+With the benches launched from dclk two figures moved by more than a tenth of their limits. residual_mc read
+0.0035, 0.0039 and 0.0100 % in the run of commit de3052a, and the 40 MHz residual at ss_cold 0.0055 %. At 40 MHz
+dclk comes 7 ns after clk at ss_cold, near the end of an 8 ns phase 1, where the old fixed launch came 3 ns after
+clk (note *element_cal: the mode changes launched from dclk*). The other figures that moved (hold, ripple, dac,
+exit_step, settle) are in the notes named in `signoff/pending` and in the design review.
+
+The crossed corners were run once outside CI (the first cut's shortest benches at ss 1.71 V 105 C, ff 1.89 V
+-40 C, ff 1.71 V 105 C, and tt with resistors and capacitors high and low, then element_cal on the extracted element
+and ripple on this netlist). The summing amplifier had a second stable state at ff and -40 C, mended, with rows of
+its own. Ripple at ss, 1.71 V and 105 C read 0.1197 % FS because the sequencer's reset left the integrator 3.4
+units low; with the reset mended it reads 0.0306 % FS, and 0.0649 % FS at ff, 1.71 V, 105 C. The extracted element
+settles later at ss, 1.71 V, 105 C than at any locked corner, and its pole is highest at ff, 1.71 V, 105 C, so both
+cases are rows of `signoff/element.toml`. Its residual at those corners reads 0.0199 and 0.0263 %, under ff_hot's.
 
 The last line of `signoff run` decides: only SIGNOFF PASS is signed off. Everything not met stands in
 `signoff/pending`, which `make test` prints.
@@ -118,14 +129,44 @@ SIGNOFF PASS is signed off.
 CI runs every bench of `signoff/logeven.toml` at tt, ss_cold and ff_hot, the three mismatch seeds, the 40 MHz
 stretch point, the crossed-corner stability rows and the exit bench with its planted fault (S7 past its exit
 latch), and beside it `signoff/element.toml`: DRC, LVS and extraction of the drawn element, element_cal on the
-extracted element at the three corners, and the planted layout fault. `.ci/run` prints its own time. The two
-configurations run side by side, with the tests beside them. Run (e) took 5922 s (99 minutes) on the 8-core
-machine, inside the 120-minute limit but over the 60 we aim at, and run (d) on commit 391a47a 5680 s. Every transient runs at reltol 1e-3 with KLU. dac,
-ripple, range and startup run at chgtol 1e-12. element_cal and exit run at ngspice's default, because they read held
-charge across an exit from calibration, and hold runs the default until eight cycles after the exit and 1e-12 for
-the rest of the hold. The checks of these settings against tighter runs are in the note *Simulation cost of
-element_cal*. hold and ripple run through `benches/fixed_pairs.py`, which writes their fixed pair errors from the
-element netlist that signoff simulates and then runs the deck.
+extracted element at the three corners and the two crossed corners, and the planted layout fault. The tests run
+beside the two configurations. Every transient runs at reltol 1e-3 with KLU. dac, ripple, range and startup run at
+chgtol 1e-12. element_cal and exit run at ngspice's default, because they read held charge across an exit from
+calibration, and hold runs the default until eight cycles after the exit and 1e-12 for the rest of the hold. The
+checks of these settings against tighter runs are in the note *Simulation cost of element_cal*. hold and ripple
+run through `benches/fixed_pairs.py`, which writes their fixed pair errors from the element netlist that signoff
+simulates and then runs the deck.
+
+### Cost of CI
+
+`.ci/run` prints its own time. CI runs the stock ngspice (the `ngspice` wrapper on PATH selects it with
+`FARM_NGSPICE=0`), and its cost is counted in units of one run of the landed element_cal deck (commit 4046f06)
+alone at tt with that build on the same machine. Run (g), on commit 7328199, took 2256 s on the 8-core machine, and
+the unit took 550 s right after it, so the run is 4.1 units. Run (f), on commit 8003ede with 16-cycle windows in
+element_cal, took 1705 s, 3.85 units of the 443 s that the unit took 1.5 hours earlier: the machine's speed moved
+by a quarter between the two unit runs. We aim at 3.5 units and have not reached it (`signoff/pending`,
+simulation_cost).
+
+| Run | Runs in CI | CPU a run (units) | Wall time a run in run (g) (min) |
+|---|---|---|---|
+| dac | 3 | 1.49 (tt) | 23.9 to 27.7 |
+| ripple | 3 | 1.19 (tt), 1.30 (ss_cold) | 18.1 to 18.5 |
+| hold | 3 | 0.79 (tt) | 12.3 to 12.5 |
+| element_cal, corners | 3 | 0.94 (tt), 1.04 (ss_cold) | 11.5 to 14.6 |
+| element_cal, 40 MHz | 3 | 0.91 (tt) | 7.7 to 10.8 |
+| element_cal, mismatch seeds | 3 | 0.94 | 8.9 to 9.5 |
+| range | 1 | 0.64 | 6.8 |
+| startup | 3 | 0.17 | 1.4 to 1.5 |
+| exit, and under its planted fault | 3 and 3 | 0.09 | 0.6 to 0.8 |
+| stab_cal, stab_sum and the crossed stab_sum rows | 3, 3 and 2 | under 0.01 | under 0.1 |
+| element_cal, extracted, corners and crossed corners | 3 and 2 | 1.37 | 23.1 to 25.8 |
+| DRC, LVS, extraction, layout fault | 4 | under 0.05 | 0.2 |
+| the tests (twin at tt and slow-hot) | 1 | 0.18 | 4.5 |
+
+The CPU column is from runs of each bench with CI's ngspice through `signoff sim`, 8 to 11 runs on the 8 cores,
+against the 443 s unit. The element_cal rows were measured with 16-cycle windows and are scaled by 454 / 422
+cycles. The wall times are from run (g), where up to 14 runs shared the 8 cores. Both configurations need about
+28.5 units of CPU time, so the run cannot take less than about 3.6 units however it is packed.
 
 ## Folders
 

@@ -266,3 +266,13 @@ cores cannot take less than 3.4 units.
 - A ripple bench with its square wave falling in the first measured cycle and 20 cycles in place of 23 read
   0.1117 % FS at ff, 1.71 V and 105 C, where the bench in CI reads 0.0649 %, and moved the locked corners by up
   to 0.011 % FS.
+
+### The whole run
+
+The whole `.ci/run` on a clean clone of commit 8003ede (16-cycle windows in element_cal) took 1705 s, 3.85 units of
+the 443 s measured 1.5 hours before it. With 32-cycle windows (commit 7328199) it took 2256 s, and the unit took
+550 s right after it on the idle machine, so 4.1 units. The machine ran a quarter slower in the second pair of
+runs, and the windows add about 0.9 units of CPU time to about 27.6. Both runs were green. In both, the last four
+to eight minutes ran only the three mismatch seeds and range, which the lock's row order starts late, with four or
+five cores idle.
+
