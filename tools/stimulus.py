@@ -29,8 +29,9 @@ def pwl(name, node, levels, launch):
 
 
 def launched(name, node, levels):
-    """A level for each cycle on the input of a flop clocked by dclk (node_next), set up in phase 2 of the
-    cycle before the one that it drives, so the level changes where the sequencer's outputs change."""
+    """A level for each cycle on the input of the rig's launch register on dclk (node_next), set up in
+    phase 2 of the cycle before the one that it drives, so the level changes where the sequencer's
+    outputs change."""
     return pwl(name, f"{node}_next", levels[1:] + levels[-1:], "0.75*T")
 
 
