@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-STIMULUS := $(addprefix benches/stim/,element_cal.inc element_cal_twin.inc hold.inc exit.inc range.inc dac.inc startup.inc ripple.inc)
+STIMULUS := $(addprefix benches/stim/,element_cal.inc element_cal_twin.inc element_step.inc hold.inc exit.inc range.inc dac.inc startup.inc ripple.inc)
 MISMATCH := $(addprefix benches/stim/,mismatch_hold.inc mismatch_ripple.inc)
 
 .PHONY: all sim test signoff pytest pending gmid convergence layout clean

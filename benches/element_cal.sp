@@ -13,6 +13,7 @@ Logeven element calibration: residual charge error and per-sample pole
 * -10.9 mV at ff_hot, where 1e-14 reads +0.09 mV (note: simulation cost of element_cal)
 .option chgtol=1e-14
 .include pair.inc
+.include windows.inc
 .include stim/element_cal.inc
 
 * only what the measures read, to keep the run's memory small
@@ -21,20 +22,7 @@ Logeven element calibration: residual charge error and per-sample pole
 * element_cal)
 .tran 0.2n {(window_end+1)*T} 0 1n
 
-* V_OC OF ELEMENT 0
-* taken at the end of phase 2, 20, 60 and 100 cycles into its calibration
-.meas tran voc_1_p find v(xe0.xel.vocp) at={pole_first*T+0.95*T}
-.meas tran voc_1_n find v(xe0.xel.vocn) at={pole_first*T+0.95*T}
-.meas tran voc_1 param='voc_1_p-voc_1_n'
-.meas tran voc_2_p find v(xe0.xel.vocp) at={(pole_first+pole_step)*T+0.95*T}
-.meas tran voc_2_n find v(xe0.xel.vocn) at={(pole_first+pole_step)*T+0.95*T}
-.meas tran voc_2 param='voc_2_p-voc_2_n'
-.meas tran voc_3_p find v(xe0.xel.vocp) at={(pole_first+2*pole_step)*T+0.95*T}
-.meas tran voc_3_n find v(xe0.xel.vocn) at={(pole_first+2*pole_step)*T+0.95*T}
-.meas tran voc_3 param='voc_3_p-voc_3_n'
-.meas tran pole_cycles param='pole_step'
-.meas tran period_s param='T'
-.meas tran settle_cycle param='settle_cycle'
+.include loop.inc
 
 .control
 set num_threads=1

@@ -96,9 +96,12 @@ def residual(values):
     return {"residual_pct": abs(signed), "residual_signed_pct": signed}
 
 
+def loop_pole(values):
+    return {"pole": pole(*need(values, "voc_1", "voc_2", "voc_3", "pole_cycles")), "pole_predicted": pole_predicted()}
+
+
 def calibration(values):
-    return residual(values) | {"pole": pole(*need(values, "voc_1", "voc_2", "voc_3", "pole_cycles")),
-                               "pole_predicted": pole_predicted()}
+    return residual(values) | loop_pole(values)
 
 
 def kick(time, wave, start, end, band=KICK_BAND):
@@ -125,8 +128,8 @@ def kick(time, wave, start, end, band=KICK_BAND):
     return peak, points[last] + fraction * (points[last + 1] - points[last]) - start
 
 
-def element_cal(values, folder):
-    """Residual and pole, and the kick of V_OC in phase 2 of a calibration cycle near the end of the run.
+def element_step(values, folder):
+    """Pole, and the kick of V_OC in phase 2 of a calibration cycle near the end of the run.
 
     The kick is taken from the clock's falling edge, which starts phase 2 after the non-overlap gap,
     to the end-of-phase-2 sample at 0.95 T that the pole also uses.
@@ -134,7 +137,12 @@ def element_cal(values, folder):
     period, cycle = need(values, "period_s", "settle_cycle")
     time, (voc,) = read_table(folder / "settle.txt", 1)
     peak, settle = kick(time, voc, (cycle + 0.5) * period, (cycle + 0.95) * period)
-    return calibration(values) | {"kick_mv": 1000 * peak, "settle_ns": 1e9 * settle}
+    return loop_pole(values) | {"kick_mv": 1000 * peak, "settle_ns": 1e9 * settle}
+
+
+def element_cal(values, folder):
+    """Residual against the twin, with the pole and the settling of element_step."""
+    return residual(values) | element_step(values, folder)
 
 
 # CYCLE CHARGES
@@ -300,7 +308,7 @@ def ripple(values, folder):
 
 
 BENCHES = {"residual": residual, "hold": hold, "exit": exit_step, "range": correction_range}
-TABLES = {"element_cal": element_cal, "dac": dac, "startup": startup, "ripple": ripple}
+TABLES = {"element_cal": element_cal, "element_step": element_step, "dac": dac, "startup": startup, "ripple": ripple}
 
 
 def main(argv):

@@ -158,6 +158,32 @@ def test_command_line_reads_a_run_folder(capsys, tmp_path):
     assert printed["settle_ns"] == pytest.approx(5 + math.log(4), abs=0.02)
 
 
+def test_element_step_reads_pole_and_settling_without_windows(capsys, tmp_path):
+    known = measure.read_values((CASES / "element_cal_known.log").read_text())
+    lines = [f"{name} = {known[name]}" for name in ("voc_1", "voc_2", "voc_3", "pole_cycles")]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\nperiod_s = 5e-08\nsettle_cycle = 10\n")
+    time = np.linspace(0, 600e-9, 60001)
+    wave = 0.05 + np.where(time >= 530e-9, 0.002 * np.exp(-(time - 530e-9) / 2e-9), 0.0)
+    np.savetxt(tmp_path / "settle.txt", np.column_stack([time, wave]))
+    measure.main(["measure.py", "element_step", str(tmp_path)])
+    printed = measure.read_values(capsys.readouterr().out)
+    assert "residual_pct" not in printed
+    assert printed["pole"] == pytest.approx(0.975, rel=1e-6)
+    assert printed["kick_mv"] == pytest.approx(2, rel=1e-3)
+    assert printed["settle_ns"] == pytest.approx(5 + 2 * math.log(2), abs=0.02)
+
+
+def test_element_step_without_pole_samples_or_waveform_fails(tmp_path):
+    values = {"voc_1": 0.1, "voc_2": 0.15, "pole_cycles": 40, "period_s": 50e-9, "settle_cycle": 10}
+    time = np.linspace(0, 600e-9, 601)
+    np.savetxt(tmp_path / "settle.txt", np.column_stack([time, np.zeros_like(time)]))
+    with pytest.raises(measure.MeasureError):
+        measure.element_step(values, tmp_path)
+    (tmp_path / "settle.txt").write_text("1e-9 0.1\nnot a number\n")
+    with pytest.raises(measure.MeasureError):
+        measure.element_step(values | {"voc_3": 0.175}, tmp_path)
+
+
 # INL
 def dac_charges(error, codes):
     """Charge of each code when element 0, used for every code above 0, is off by error units."""

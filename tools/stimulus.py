@@ -50,8 +50,11 @@ UNIT = 2
 WINDOW = 32
 
 
-def element_cal(calibrate=True):
-    """Element 0 (built high) then its nominal twin, element 1, calibrate; then both are in use."""
+def element_cal(calibrate=True, cycles=None):
+    """Element 0 (built high) then its nominal twin, element 1, calibrate; then both are in use.
+
+    With cycles, the schedule stops there, inside element 0's calibration, and the file has no windows.
+    """
     first, twin = (CAL_FIRST, CAL_TWIN) if calibrate else (0, 0)
     cal0 = [0] * RESET + [1] * first + [0] * twin
     cal1 = [0] * RESET + [0] * first + [1] * twin
@@ -62,14 +65,25 @@ def element_cal(calibrate=True):
     cal1 += [0] * (UNIT + 2 * WINDOW)
     d0 += [1, 0] + [1] * WINDOW + [0] * WINDOW
     d1 += [1, 0] + [0] * WINDOW + [1] * WINDOW
+    loop = f"pole_first={RESET + 20} pole_step=40"
+    if cycles is None:
+        params = (f".param unit_start={start} window_a={start + UNIT} window_b={start + UNIT + WINDOW} "
+                  f"window_end={start + UNIT + 2 * WINDOW} {loop} settle_cycle={RESET + first - 2}")
+    else:
+        cal0, cal1, d0, d1 = (levels[:cycles] for levels in (cal0, cal1, d0, d1))
+        params = f".param run_cycles={cycles} {loop} settle_cycle={cycles - 2}"
     rst = [0] * RESET + [1] * (len(cal0) - RESET)
     body = [pwl("rst", "rst_n", rst, "0.5n"),
             launched("cal0", "cal0", cal0), launched("d0", "d0", d0),
             launched("cal1", "cal1", cal1), launched("d1", "d1", d1)]
-    params = (f".param unit_start={start} window_a={start + UNIT} window_b={start + UNIT + WINDOW} "
-              f"window_end={start + UNIT + 2 * WINDOW} pole_first={RESET + 20} pole_step=40 "
-              f"settle_cycle={RESET + first - 2}")
     return HEADER + params + "\n" + "\n".join(body) + "\n"
+
+
+# ELEMENT_STEP
+# The first 204 cycles of element_cal. The kick of V_OC still carries the loop's correction step early in
+# the calibration: on the extracted element at ss, 1.71 V and 105 C it settles 0.86 ns later in cycle 110
+# than in cycle 258, and 0.08 ns later in cycle 200.
+STEP_CYCLES = RESET + 200
 
 
 # HOLD
@@ -203,6 +217,7 @@ def main(folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "element_cal.inc").write_text(element_cal(True))
     (folder / "element_cal_twin.inc").write_text(element_cal(False))
+    (folder / "element_step.inc").write_text(element_cal(True, STEP_CYCLES))
     (folder / "hold.inc").write_text(hold())
     (folder / "exit.inc").write_text(leaving())
     (folder / "range.inc").write_text(correction_range())

@@ -10,6 +10,7 @@ Logeven residual measurement: uncalibrated twin built 0.03% high
 * the charge tolerance and maximum step of benches/element_cal.sp, whose measurement this case checks
 .option chgtol=1e-14
 .include ../../benches/pair.inc
+.include ../../benches/windows.inc
 .include ../../benches/stim/element_cal_twin.inc
 
 * only what the measures read, to keep the run's memory small

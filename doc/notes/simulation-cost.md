@@ -276,3 +276,32 @@ runs, and the windows add about 0.9 units of CPU time to about 27.6. Both runs w
 to eight minutes ran only the three mismatch seeds and range, which the lock's row order starts late, with four or
 five cores idle.
 
+
+### Cuts after commit 7328199
+
+Runs with `signoff sim` through scratch configurations, schematic unless said, 4 to 9 runs on the 8 cores; each
+cut was run beside the setting it replaces, so only the pairs compare.
+
+- The crossed corners of the extracted element are judged on the pole and the settling alone, so they run
+  element_step, the first 204 cycles of element_cal with no twin calibration and no windows (45 % of its
+  cycles). The settling is then taken in cycle 202 in place of 258. The kick still carries the loop's
+  correction early in the calibration: on the extracted element at ss, 1.71 V and 105 C the band is left at
+  14.99 ns in cycle 110, 14.21 ns in cycle 200 and 14.13 ns in cycle 258, and on the schematic at tt at 7.29,
+  6.71 and 6.70 ns. element_step reads the pole 0.97728 at ff, 1.71 V and 105 C (element_cal 0.9773 in the CI
+  run of commit 7328199) and the settling 14.21 ns at ss, 1.71 V and 105 C (14.13 ns).
+- A 1 ns maximum step in dac: 1145 s against 1295 s at tt, INL 0.0112 % FS against 0.0119 %, 0.0100 % at ss_cold
+  and 0.0144 % at ff_hot against 0.0100 and 0.0163 % (CI run of commit 7328199), idd 1.761 mA unchanged.
+- A 2 ns maximum step in hold: 506 s against 603 s at ss_cold. The shift reads 0.135, 0.178 and 0.095 mV at
+  tt, ss_cold and ff_hot against 0.116, 0.229 and 0.136 mV with 1 ns, each within 0.06 mV, under a tenth of
+  the 2 mV limit. The run at reltol 1e-4 had read 0.136 mV at ss_cold.
+
+Tried and not taken:
+
+- A 2 ns step in element_cal: the three mismatch seeds with it took 923 s beside 930 s for one run at tt with
+  1 ns, about 1 %.
+- A 1 ns step in ripple: 873 s against 897 s at ss_cold (0.0367 against 0.0370 % FS), too little to be worth
+  runs at the other corners.
+- A shorter calibration of the twin in element_cal. With V_OC of the twin written out in the three mismatch
+  seeds at tt, the twin is still 0.08, 0.50 and 0.23 mV from its value at the end of its 128 cycles after 96 of
+  them, and the second seed's 0.5 mV is about 0.0025 % of Q_u, near a tenth of the limit. Its V_OC reaches
+  -16.4 mV in that seed while it is in use through element 0's calibration.
