@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(addprefix benches/stim/,element_cal.inc element_cal_twin.inc element_step.inc hold.inc exit.inc range.inc dac.inc startup.inc ripple.inc)
 MISMATCH := $(addprefix benches/stim/,mismatch_hold.inc mismatch_ripple.inc)
 
-.PHONY: all sim test signoff pytest pending gmid convergence layout clean
+.PHONY: all sim test signoff pytest pending gmid convergence layout logic flow clean
 
 all: build/sequencer.vvp $(STIMULUS) $(MISMATCH) build/element.gds
 
@@ -26,6 +26,13 @@ layout: build/element.gds
 
 build/element.gds: layout/element.py
 	python3 layout/element.py $@
+
+# SEQUENCER
+logic:
+	python3 benches/logic.py
+
+flow:
+	python3 flow/run.py
 
 # TESTS
 # The tests' own simulation runs beside the configurations, whose last runs leave cores idle.

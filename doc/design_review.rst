@@ -348,6 +348,8 @@ Cases run on the landed second step, and cases read from the plan that followed 
      - No run checked the first row on the drawn cell at the crossed corners.
      - serious
      - element_cal on the extracted element at ss, 1.71 V, 105 C and at ff, 1.71 V, 105 C (X6, X7).
+       The two rows run element_step, the first 204 cycles of element_cal, since they read only the
+       pole and the settling.
      - rows pole_fast_hot_low_supply and settle_slow_hot in ``signoff/element.toml``
    * - R35
      - The twin's known answer was accepted within 0.005% at tt only.

@@ -19,10 +19,10 @@ write their fixed pair errors from whichever element netlist is simulated. Every
 from dclk through a register and buf_2, as the sequencer does (`benches/rig.inc`, subcircuit launch). Nothing here
 comes from a model.
 
-Every figure below was printed by the whole `.ci/run` on a clean clone of commit 7328199 with CI's ngspice (run
-(g)). element_cal and exit run at ngspice's default chgtol, hold at the default until eight cycles after the exit
-and 1e-12 after, dac, ripple, range and startup at chgtol 1e-12. element_cal, hold and range take a 1 ns maximum
-step, the other benches 0.5 ns.
+Every figure below was printed by the whole `.ci/run` on a clean clone of commit 675704c with CI's ngspice (run
+(h)). element_cal and exit run at ngspice's default chgtol, hold at the default until eight cycles after the exit
+and 1e-12 after, dac, ripple, range and startup at chgtol 1e-12. element_cal, element_step, range and dac take a
+1 ns maximum step, hold 2 ns, the other benches 0.5 ns.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -30,15 +30,15 @@ step, the other benches 0.5 ns.
 | residual (extracted) | at most 0.03 % of Q_u | 0.0160 | 0.0076 | 0.0424 | extracted, element_cal | missed at ff_hot, pending |
 | pole | at most 0.98 | 0.9742 | 0.9733 | 0.9753 | schematic, element_cal | met (prediction 0.9730) |
 | pole (extracted) | at most 0.98 | 0.9758 | 0.9749 | 0.9768 | extracted, element_cal | met |
-| pole at ff, 1.71 V, 105 C (own row, extracted) | at most 0.98 | | | 0.9773 | extracted, element_cal | met |
+| pole at ff, 1.71 V, 105 C (own row, extracted) | at most 0.98 | | | 0.9773 | extracted, element_step | met |
 | settle (own row) | at most 12 ns | 6.70 | 6.41 | 6.44 | schematic, element_cal | met |
 | settle (extracted) | at most 12 ns | 12.31 | 12.80 | 13.75 | extracted, element_cal | missed, pending |
-| settle at ss, 1.71 V, 105 C (own row, extracted) | at most 12 ns | | 14.13 | | extracted, element_cal | missed, pending |
+| settle at ss, 1.71 V, 105 C (own row, extracted) | at most 12 ns | | 14.21 | | extracted, element_step | missed, pending |
 | residual_mc (3 seeds, tt) | at most 0.03 % | 0.0260, 0.0125, 0.0016 | | | schematic, element_cal | met |
-| hold | at most 2 mV | 0.116 | 0.229 | 0.136 | schematic, hold | met |
+| hold | at most 2 mV | 0.135 | 0.178 | 0.095 | schematic, hold | met |
 | exit_step (own row) | at most 1 mV | 0.217 | 0.014 | 0.208 | schematic, exit | met; 16.2, 17.7 and 15.1 mV under the planted fault |
 | range | at least 1.2 % of C_DAC | | 2.93 | | schematic, range | met |
-| function_tt, function | at most 0.025 % FS | 0.0119 | 0.0100 | 0.0163 | schematic, dac | met |
+| function_tt, function | at most 0.025 % FS | 0.0112 | 0.0100 | 0.0144 | schematic, dac | met |
 | ripple | at most 0.1 % FS | 0.0037 | 0.0370 | 0.0088 | schematic, ripple | met |
 | idd | at most 2 mA | 1.761 | | | schematic, dac | met |
 | stability_sum, _cm | 60 and 45 deg | 68.6, 58.0 | 70.7, 53.9 | 65.1, 62.6 | schematic, stab_sum | met |
@@ -46,14 +46,20 @@ step, the other benches 0.5 ns.
 | stability_sum_cm at ss, 1.71 V, 105 C (own row) | 45 deg | | 53.4 | | schematic, stab_sum | met |
 | stability_cal, _cm | 60 and 45 deg | 85.0, 92.8 | 62.5, 67.9 | 88.9, 90.2 | schematic, stab_cal | met |
 | startup | at most 5 us | 2.05 | 3.05 | 1.2 | schematic, startup | met |
-| inl, agree, logic and flow rows | | | | | model, logic, flow | not built yet, pending |
+| inl, agree | | | | | model | not built yet, pending |
+| logic_bench | no failure | 0 | | | sequencer testbench, Icarus | met; 12480 failures under the planted fault |
+| flow_violations | none | 0 | | | OpenROAD, sky130hd | met |
+| setup_slack, hold_slack (5 % derate) | at least 0 ns | | 1.658 (setup, ss 100 C 1.60 V Liberty) | 0.216 (hold, ff -40 C 1.95 V Liberty) | OpenROAD, sky130hd | met |
 | residual_40mhz, pole_40mhz (stretch) | 0.03 % and 0.98 at 40 MHz | 0.0029, 0.9799 | 0.0811, 0.9815 | 0.0172, 0.9804 | schematic, element_cal | printed, gates nothing; missed at ss_cold |
 
 With the benches launched from dclk two figures moved by more than a tenth of their limits. residual_mc read
 0.0035, 0.0039 and 0.0100 % in the run of commit de3052a, and the 40 MHz residual at ss_cold 0.0055 %. At 40 MHz
 dclk comes 7 ns after clk at ss_cold, near the end of an 8 ns phase 1, where the old fixed launch came 3 ns after
 clk (note *element_cal: the mode changes launched from dclk*). The other figures that moved (hold, ripple, dac,
-exit_step, settle) are in the notes named in `signoff/pending` and in the design review.
+exit_step, settle) are in the notes named in `signoff/pending` and in the design review. The 1 ns step in dac
+and the 2 ns step in hold moved INL at ff_hot by -0.0019 % FS and the hold figures by up to 0.05 mV, and the
+crossed-corner settling on element_step reads 14.21 ns where element_cal read 14.13 ns (note *Simulation cost of
+element_cal*, section *Cuts after commit 7328199*).
 
 The crossed corners were run once outside CI (the first cut's shortest benches at ss 1.71 V 105 C, ff 1.89 V
 -40 C, ff 1.71 V 105 C, and tt with resistors and capacitors high and low, then element_cal on the extracted element
@@ -117,7 +123,8 @@ make sim      # main job: the whole circuit (dac bench) at tt through signoff, p
 bash .ci/run  # installs the Python packages, builds, runs `make test` (signoff run, then the tests)
 ```
 
-Required tools: ngspice 45 with d_cosim and Icarus support, Icarus Verilog, Magic, Python 3 with NumPy, pytest and the
+Required tools: ngspice 45 with d_cosim and Icarus support, Icarus Verilog, Magic, OpenROAD with Yosys and KLayout and
+the OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), Python 3 with NumPy, pytest and the
 klayout module (installed by `.ci/run`), the SKY130 PDK under `$PDK_ROOT`, and **signoff**, the project's sign-off command. signoff runs every
 bench at the specification's corners and holds each figure to its limit; its last line is the verdict, and only
 SIGNOFF PASS is signed off.
@@ -128,8 +135,11 @@ SIGNOFF PASS is signed off.
 
 CI runs every bench of `signoff/logeven.toml` at tt, ss_cold and ff_hot, the three mismatch seeds, the 40 MHz
 stretch point, the crossed-corner stability rows and the exit bench with its planted fault (S7 past its exit
-latch), and beside it `signoff/element.toml`: DRC, LVS and extraction of the drawn element, element_cal on the
-extracted element at the three corners and the two crossed corners, and the planted layout fault. The tests run
+latch), the sequencer's testbench in Icarus (`benches/sequencer_tb.sv` through `benches/logic.py`) with its planted
+fault (the elements above the one under calibration take din[j] in place of din[j-1]), and the sequencer's OpenROAD
+flow (`flow/run.py`), and beside it `signoff/element.toml`: DRC, LVS and extraction of the drawn element, element_cal on the
+extracted element at the three corners, element_step (the first 204 cycles of element_cal, for the pole and the
+settling) at the two crossed corners, and the planted layout fault. The tests run
 beside the two configurations. Every transient runs at reltol 1e-3 with KLU. dac, ripple, range and startup run at
 chgtol 1e-12. element_cal and exit run at ngspice's default, because they read held charge across an exit from
 calibration, and hold runs the default until eight cycles after the exit and 1e-12 for the rest of the hold. The
@@ -139,34 +149,36 @@ simulates and then runs the deck.
 
 ### Cost of CI
 
-`.ci/run` prints its own time. CI runs the stock ngspice (the `ngspice` wrapper on PATH selects it with
-`FARM_NGSPICE=0`), and its cost is counted in units of one run of the landed element_cal deck (commit 4046f06)
-alone at tt with that build on the same machine. Run (g), on commit 7328199, took 2256 s on the 8-core machine, and
-the unit took 550 s right after it, so the run is 4.1 units. Run (f), on commit 8003ede with 16-cycle windows in
-element_cal, took 1705 s, 3.85 units of the 443 s that the unit took 1.5 hours earlier: the machine's speed moved
-by a quarter between the two unit runs. We aim at 3.5 units and have not reached it (`signoff/pending`,
-simulation_cost).
+`.ci/run` prints its own time. CI runs the stock ngspice, and its cost is counted in units of one run of the landed
+element_cal deck (commit 4046f06) alone at tt with that build on the same machine. Run (h), on commit 675704c, took
+2819 s on an 8-core machine whose `ngspice` on PATH is a single build with no wrapper. The unit took 712 s there
+alone just before the run, so the run is 3.96 units, against the 3.5 aimed at (`signoff/pending`,
+simulation_cost). Run (g), on commit 7328199, took 2256 s against a unit of 550 s on another machine, 4.1 units.
 
-| Run | Runs in CI | CPU a run (units) | Wall time a run in run (g) (min) |
+| Run | Runs in CI | CPU a run in run (h) (units) | Wall time a run in run (h) (min) |
 |---|---|---|---|
-| dac | 3 | 1.49 (tt) | 23.9 to 27.7 |
-| ripple | 3 | 1.19 (tt), 1.30 (ss_cold) | 18.1 to 18.5 |
-| hold | 3 | 0.79 (tt) | 12.3 to 12.5 |
-| element_cal, corners | 3 | 0.94 (tt), 1.04 (ss_cold) | 11.5 to 14.6 |
-| element_cal, 40 MHz | 3 | 0.91 (tt) | 7.7 to 10.8 |
-| element_cal, mismatch seeds | 3 | 0.94 | 8.9 to 9.5 |
-| range | 1 | 0.64 | 6.8 |
-| startup | 3 | 0.17 | 1.4 to 1.5 |
-| exit, and under its planted fault | 3 and 3 | 0.09 | 0.6 to 0.8 |
+| dac | 3 | 1.54 (tt), 1.59 (ss_cold), 1.85 (ff_hot) | 27 to 32 |
+| ripple | 3 | 1.18 to 1.22 | 22 |
+| hold | 3 | 0.65 to 0.80 | 10 to 15 |
+| element_cal, corners | 3 | 1.02 to 1.10 | 14 to 17 |
+| element_cal, 40 MHz | 3 | 0.92 to 1.01 | 11 to 14 |
+| element_cal, mismatch seeds | 3 | 1.06 to 1.10 | 12 to 13 |
+| range | 1 | 0.74 | 8 |
+| startup | 3 | 0.13 to 0.15 | 1 |
+| exit, and under its planted fault | 3 and 3 | 0.07 | under 1 |
 | stab_cal, stab_sum and the crossed stab_sum rows | 3, 3 and 2 | under 0.01 | under 0.1 |
-| element_cal, extracted, corners and crossed corners | 3 and 2 | 1.37 | 23.1 to 25.8 |
-| DRC, LVS, extraction, layout fault | 4 | under 0.05 | 0.2 |
-| the tests (twin at tt and slow-hot) | 1 | 0.18 | 4.5 |
+| element_cal, extracted, corners | 3 | 1.73 to 1.77 | 31 |
+| element_step, extracted, crossed corners | 2 | 0.76, 0.79 | 15 |
+| DRC, LVS, extraction, layout fault | 4 | under 0.05 | 0.5 |
+| logic (sequencer testbench in Icarus), and under its planted fault | 1 and 1 | under 0.01 | under 0.1 |
+| flow (OpenROAD on sky130hd, two threads) | 1 | 0.16 (113 s of CPU time, alone) | 1.5 alone |
+| the tests (twin at tt and slow-hot) | 1 | 0.34 | 7 |
 
-The CPU column is from runs of each bench with CI's ngspice through `signoff sim`, 8 to 11 runs on the 8 cores,
-against the 443 s unit. The element_cal rows were measured with 16-cycle windows and are scaled by 454 / 422
-cycles. The wall times are from run (g), where up to 14 runs shared the 8 cores. Both configurations need about
-28.5 units of CPU time, so the run cannot take less than about 3.6 units however it is packed.
+The CPU column shares each second of a run's wall time among the runs alive then (8 cores over the number of
+runs, at most 1), from the start and end times of the run folders, against the 712 s unit. It therefore includes
+the slowdown of a loaded machine, about a quarter over a run alone. The runs add up to 28.6 units, so on 8 cores
+the whole run cannot take less than about 3.6 units. In run (h) the first 30 minutes carried 11 to 14 runs; the
+last 6 minutes ran only two mismatch seeds and range, which the lock's row order starts last.
 
 ## Folders
 
@@ -174,9 +186,10 @@ cycles. The wall times are from run (g), where up to 14 runs shared the 8 cores.
 |---|---|
 | spice/ | one block a file |
 | rtl/ | sequencer |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints and the script that runs it and reads its reports |
 | layout/ | the element's layout script |
-| benches/ | ngspice decks, the shared rig, stimulus files (generated by tools/stimulus.py), measure.py and fixed_pairs.py |
+| benches/ | ngspice decks, the shared rig, stimulus files (generated by tools/stimulus.py), measure.py and fixed_pairs.py, the sequencer's testbench and its command (logic.py) |
 | signoff/ | configuration, locked limits, pending list |
-| tests/ | tests of the measurement code and the pair errors; cases/ holds their inputs, faults/ the planted faults |
+| tests/ | tests of the measurement code, the pair errors and the logic and flow commands; cases/ holds their inputs, faults/ the planted faults |
 | tools/ | gm/ID sweep, stimulus generator, fixed pair errors read from the netlists, layout picture |
 | doc/ | design review, notes on each design failure, gm/ID tables, layout picture |

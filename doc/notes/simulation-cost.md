@@ -305,3 +305,8 @@ Tried and not taken:
   seeds at tt, the twin is still 0.08, 0.50 and 0.23 mV from its value at the end of its 128 cycles after 96 of
   them, and the second seed's 0.5 mV is about 0.0025 % of Q_u, near a tenth of the limit. Its V_OC reaches
   -16.4 mV in that seed while it is in use through element 0's calibration.
+
+The whole `.ci/run` on a clean clone of commit 675704c took 2819 s. The unit took 712 s alone just before it and
+607 s just after, so the run is 3.96 to 4.64 units. Shared out among the runs alive at each second, the runs add
+up to 28.6 units of CPU time at the 712 s unit, 3.6 units on 8 cores at best. The first 30 minutes carried 11 to
+14 runs and the last 6 only two mismatch seeds and range, as before.
