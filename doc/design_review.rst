@@ -313,8 +313,11 @@ Cases run on the landed second step, and cases read from the plan that followed 
      - Partly. The lock lists the longest runs first, range's windows are 16 cycles (element_cal keeps
        32, since 16 moved a mismatch seed by 0.0031%), the exit bench calibrates 48 cycles, element_cal,
        hold and range take a 1 ns maximum step, and the two configurations run side by side with the
-       tests (note *Simulation cost of element_cal*, section *CI in units of element_cal*). The whole
-       run is 4.1 units against the 3.5 aimed at; the README's cost table gives every run.
+       tests (note *Simulation cost of element_cal*, section *CI in units of element_cal*). The crossed
+       corners of the extracted element run element_step (45 % of element_cal's cycles), dac takes a
+       1 ns step and hold 2 ns. The run of commit 675704c is 3.96 to 4.64 units (the unit read 712 s
+       before it and 607 s after) against the 3.5 aimed at, and its runs add up to 28.6 units of CPU
+       time, 3.6 units on 8 cores at best; the README's cost table gives every run.
      - CI time printed by ``.ci/run``; pending simulation_cost while over 3.5 units
    * - R29
      - The hold deck launched cal 3 ns after clk, and on the drawn element S7 then opened on p1's

@@ -107,6 +107,16 @@ def corner_libraries(make, env):
     return libraries
 
 
+def flow_environment(environment, home):
+    """The tools' environment. KLayout writes its settings to /.klayout when HOME is empty, so the tools get a
+    home in the work folder. The flow's make must not inherit the project make's jobs and output sync, or it
+    loses the order of its floorplan steps (no rule for 2_1_floorplan.sdc), so the parent's make variables
+    are dropped."""
+    kept = {name: value for name, value in environment.items()
+            if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    return kept | {"HOME": str(home)}
+
+
 def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
@@ -121,8 +131,7 @@ def main():
     shutil.rmtree(work, ignore_errors=True)
     (work / "home").mkdir(parents=True)
 
-    # KLayout writes its settings to /.klayout when HOME is empty, so the tools get a home in the work folder
-    env = dict(os.environ, HOME=str(work / "home"))
+    env = flow_environment(os.environ, work / "home")
     make = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
 
     libraries = corner_libraries(make, env)

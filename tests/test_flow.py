@@ -115,3 +115,10 @@ def test_slacks_fail_on_a_constraint_warning():
 def test_slacks_fail_on_a_broken_report(broken):
     with pytest.raises(flow.FlowError):
         flow.worst_slacks(broken)
+
+
+def test_flow_environment_drops_the_parent_make_and_sets_home(tmp_path):
+    parent = {"PATH": "/usr/bin", "MAKEFLAGS": " -j2 --output-sync=target", "MAKELEVEL": "2", "MFLAGS": "-j2",
+              "HOME": ""}
+    environment = flow.flow_environment(parent, tmp_path)
+    assert environment == {"PATH": "/usr/bin", "HOME": str(tmp_path)}
