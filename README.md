@@ -22,7 +22,8 @@ comes from a model.
 Every figure below was printed by the whole `.ci/run` on a clean clone of commit 675704c with CI's ngspice (run
 (h)). element_cal and exit run at ngspice's default chgtol, hold at the default until eight cycles after the exit
 and 1e-12 after, dac, ripple, range and startup at chgtol 1e-12. element_cal, element_step, range and dac take a
-1 ns maximum step, hold 2 ns, the other benches 0.5 ns.
+1 ns maximum step, hold 2 ns, the other benches 0.5 ns. The logic and flow rows are from run (i), on commit
+47b2563, which added them and read every analog row as run (h) did.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -154,6 +155,8 @@ element_cal deck (commit 4046f06) alone at tt with that build on the same machin
 2819 s on an 8-core machine whose `ngspice` on PATH is a single build with no wrapper. The unit took 712 s there
 alone just before the run, so the run is 3.96 units, against the 3.5 aimed at (`signoff/pending`,
 simulation_cost). Run (g), on commit 7328199, took 2256 s against a unit of 550 s on another machine, 4.1 units.
+Run (i), on commit 47b2563 with the logic bench and the flow added, took 3207 s; the unit took 766 s right after
+it, so 4.19 units. The machine's speed moved by 15 % within an hour, so these figures carry that much noise.
 
 | Run | Runs in CI | CPU a run in run (h) (units) | Wall time a run in run (h) (min) |
 |---|---|---|---|

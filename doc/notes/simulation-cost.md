@@ -310,3 +310,7 @@ The whole `.ci/run` on a clean clone of commit 675704c took 2819 s. The unit too
 607 s just after, so the run is 3.96 to 4.64 units. Shared out among the runs alive at each second, the runs add
 up to 28.6 units of CPU time at the 712 s unit, 3.6 units on 8 cores at best. The first 30 minutes carried 11 to
 14 runs and the last 6 only two mismatch seeds and range, as before.
+
+The run on commit 47b2563, with the sequencer's testbench and flow added (under two minutes of CPU time together),
+took 3207 s, and the unit took 766 s right after it, so 4.19 units. Its runs took 7 to 25 % longer than the same runs of
+the run on commit 675704c, which puts the machine's drift, not the new benches, behind most of the difference.
