@@ -2,10 +2,10 @@
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-STIMULUS := $(addprefix benches/stim/,element_cal.inc element_cal_twin.inc element_step.inc hold.inc exit.inc range.inc dac.inc startup.inc ripple.inc)
+STIMULUS := $(addprefix benches/stim/,element_cal.inc element_cal_twin.inc element_step.inc model_scenario.inc model_pairs.inc hold.inc exit.inc range.inc dac.inc startup.inc ripple.inc)
 MISMATCH := $(addprefix benches/stim/,mismatch_hold.inc mismatch_ripple.inc)
 
-.PHONY: all sim test signoff pytest pending gmid convergence layout logic flow clean
+.PHONY: all sim test signoff pytest pending gmid convergence layout logic flow model plots clean
 
 all: build/sequencer.vvp $(STIMULUS) $(MISMATCH) build/element.gds
 
@@ -33,6 +33,14 @@ logic:
 
 flow:
 	python3 flow/run.py
+
+# MODEL
+model: all
+	$(SIGNOFF) sim signoff/logeven.toml model --corner tt --out build/model
+
+# DATASHEET PLOTS (from the run folders of `signoff run signoff/logeven.toml`; needs matplotlib)
+plots:
+	python3 tools/datasheet_plots.py build/signoff/logeven/spec doc/plots
 
 # TESTS
 # The tests' own simulation runs beside the configurations, whose last runs leave cores idle.

@@ -56,6 +56,8 @@ meas tran voc_hold_end_p find v(xe0.xel.vocp) at=$&t_hold_end
 meas tran voc_hold_end_n find v(xe0.xel.vocn) at=$&t_hold_end
 let voc_hold_end = voc_hold_end_p - voc_hold_end_n
 print voc_hold_end
+let vocd = v(xe0.xel.vocp) - v(xe0.xel.vocn)
+wrdata hold.txt vocd
 * batch mode would run the .tran card again after this block
 quit
 .endc

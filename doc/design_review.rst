@@ -202,6 +202,25 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
        ``s7_early_exit`` is S7 taken past its exit latch: 17.5 to 24.5 mV against the row's 1 mV
        (note *Exit bench: the step of V_OC on leaving calibration*).
      - ``exit`` at every corner, row exit_step, fault s7_early_exit
+   * - R20
+     - A fault that moves a model figure by patching the drawn element changes nothing once every bench
+       simulates its extraction, and inl alone needs one element 0.2 % of Q_u off.
+     - serious
+     - The planted fault ``otacal_half_bias`` draws the bias block's OTA_CAL sinks 1 um wide in place of
+       2 um, so every OTA_CAL runs on half its current. The model bench measures its causes again and the
+       worst element's residual after start-up, a row of our own at 0.03 % of Q_u (model_residual), reads
+       0.095 to 0.130 % at the three corners (note *Model: the parameters and the scenario*).
+     - ``model`` at every corner, row model_residual, fault otacal_half_bias
+   * - R21
+     - Model parameters typed in from tt, offsets drawn for an element and its twin where the transistors
+       have none, or a settling fraction taken as residual over correction, would make agree meaningless.
+     - serious
+     - Every parameter comes from the model bench's own runs at the corner: the pole from V_OC's approach,
+       the settling fraction from the unsettled tail of the calibration input at the end of phase 2, OTA_CAL's
+       gain from its standing input against V_OC, the exit step and the droop from element 0 in use, and the
+       switch offsets from short fixed pair runs. The agreement scenario has no offsets, and its twin
+       difference and windows are modelled cycle by cycle.
+     - ``model`` at every corner, row agree; ``tests/test_model_bench.py``
    * - R22
      - Extraction renumbers devices, so alter lines on schematic names void hold and ripple.
      - serious
@@ -329,13 +348,21 @@ Cases run on the landed second step, and cases read from the plan that followed 
    * - R30
      - A model bench that reruns element_cal for its agreement costs three element_cal runs a corner.
      - serious
-     - Open, model step: one short converged scenario run by both.
-     - pending model, logeven:spec:agree
+     - The model bench runs one converged scenario that both the transistors and the model run: element 0,
+       built 1 % high, and its nominal twin calibrate 100 cycles at once from reset (p^100 about 0.07), each
+       on its own calibration bus, hold 24 cycles in use and are compared over two 4-cycle windows. The
+       bench took 186 s at tt alone, against 413 s for element_cal alone on the same machine (note *Model:
+       the parameters and the scenario*).
+     - ``model`` at every corner, row agree; the bench's time in the README's cost table
    * - R31
      - The model's planned equations lack OTA_CAL's finite gain, which sets the drawn element's residual.
      - moderate
-     - Open, model step: the floor from the charge balance with the gain taken from a cause.
-     - pending model, logeven:spec:agree
+     - The model's shortfall is the settling fraction plus the floor of the charge balance,
+       (C_top / C_CAL) (V_2 - V_1) / (A V), with A from OTA_CAL's standing input against V_OC and the
+       output's step between the phases measured at that corner. On the schematic this floor is under
+       0.0001 of the correction and the settling tail sets the residual. The drawn element's 2.9 e / A is
+       not explained by it yet; that is taken up with the redrawn element.
+     - ``model`` at every corner, row agree; the extracted element in the last step
    * - R32
      - The CPU budget left out runs and counted the landed step's core use wrongly.
      - serious

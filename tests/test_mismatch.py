@@ -225,3 +225,32 @@ def test_element_netlist_as_signoff_writes_it_gives_the_same_includes(tmp_path):
     for name in ("mismatch_hold.inc", "mismatch_ripple.inc"):
         assert (tmp_path / "netlist" / name).read_bytes() == (tmp_path / "schematic" / name).read_bytes()
 
+
+
+# MODEL GROUPS
+def element_netlist(tmp_path):
+    netlist = tmp_path / "element.spice"
+    netlist.write_text("".join((mismatch.SPICE / name).read_text() for name in ("element.spice", "otacal.spice")))
+    return netlist
+
+
+def test_element_groups_follow_the_simulated_netlist(tmp_path):
+    names = ("cf_p1", "sh", "s7", "ota_inner")
+    found = mismatch.element_groups(element_netlist(tmp_path), names)
+    expected = mismatch.group_pairs()
+    for name in names:
+        assert [(p.path, n.path) for p, n in found[name]] == [(p.path, n.path) for p, n in expected[name]]
+
+
+def test_element_group_file_has_one_multiplier_a_group(tmp_path):
+    path = tmp_path / "groups.inc"
+    mismatch.write_element_groups(path, element_netlist(tmp_path), ("cf_p1", "sh"))
+    text = path.read_text()
+    assert ".param pair_cf_p1=0 pair_sh=0" in text
+    # two transmission gates a side on cf_p1, each an n and a p device, two alter lines a device
+    assert len(re.findall(r"\*pair_cf_p1\}", text)) == 8
+
+
+def test_unknown_element_group_fails(tmp_path):
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.element_groups(element_netlist(tmp_path), ("no_such_group",))

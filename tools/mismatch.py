@@ -533,6 +533,38 @@ def group_pairs(spice=SPICE):
     return groups
 
 
+def element_groups(netlist, names, spice=SPICE):
+    """The named groups of the element in the netlist that is simulated, schematic or extracted."""
+    files, rules = CELLS["element"]
+    schematic = read_cell("element", [Path(spice) / name for name in files])
+    devices = read_cell("element", [netlist])
+    source = schematic if is_flat(devices) else devices
+    found = {}
+    for name in names:
+        if name == "ota_inner":
+            inputs = [pair for pair in pairs(source, rules, "element") if pair[0].path.startswith(GROUPS["input"])]
+            found[name] = [pair for pair in pairs(source, OTA_INNER, "element") if pair not in inputs]
+        elif name in GROUPS:
+            found[name] = [pair for pair in pairs(source, rules, "element") if pair[0].path.startswith(GROUPS[name])]
+        else:
+            raise NetlistError(f"no switch group {name}")
+        if not found[name]:
+            raise NetlistError(f"group {name} has no pairs")
+        if source is schematic:
+            found[name] = extracted_pairs(schematic, found[name], devices, "element")
+    return found
+
+
+def write_element_groups(path, netlist, names, spice=SPICE):
+    """Element 0's named groups, each under its own multiplier pair_GROUP (0 unless set)."""
+    lines, parameters = [], []
+    for name, found in element_groups(netlist, names, spice).items():
+        parameters.append(f"pair_{name}")
+        lines += alter_lines("xe0.xel.", found, f"*pair_{name}")
+    text = block("element 0, 3 sigma on one switch group at a time (pair_GROUP=1)", lines, *parameters, default=0)
+    Path(path).write_text(text)
+
+
 def write_groups(path, spice=SPICE):
     lines, names = [], []
     for name, found in group_pairs(spice).items():

@@ -86,6 +86,48 @@ def element_cal(calibrate=True, cycles=None):
 STEP_CYCLES = RESET + 200
 
 
+# MODEL
+# The transistor scenario that the model is compared on. Element 0 and its twin calibrate at once, each on its
+# own calibration bus, 100 cycles from reset, so that p^n is under 0.1 and the residual shows the loop's floor.
+# Both then hold in use, element 0's exit step read over the first four cycles and its droop over the rest.
+MODEL_CAL = 100
+MODEL_HOLD = 24
+MODEL_WINDOW = 4
+# The fixed pair runs start from reset with a nominal element, whose converged V_OC is near zero.
+PAIR_CAL = 12
+
+
+def model_scenario():
+    """Element 0 (built high) and its nominal twin calibrate MODEL_CAL cycles at once, hold in use with opposite
+    data, and are then compared over short windows as in element_cal."""
+    cal = [0] * RESET + [1] * MODEL_CAL + [0] * MODEL_HOLD
+    d0 = [1] * (RESET + MODEL_CAL) + alternate(MODEL_HOLD, 1)
+    d1 = [1] * (RESET + MODEL_CAL) + alternate(MODEL_HOLD, 0)
+    start = len(cal)
+    cal += [0] * (UNIT + 2 * MODEL_WINDOW)
+    d0 += [1, 0] + [1] * MODEL_WINDOW + [0] * MODEL_WINDOW
+    d1 += [1, 0] + [0] * MODEL_WINDOW + [1] * MODEL_WINDOW
+    last = RESET + MODEL_CAL - 1
+    params = (f".param unit_start={start} window_a={start + UNIT} window_b={start + UNIT + MODEL_WINDOW} "
+              f"window_end={start + UNIT + 2 * MODEL_WINDOW} pole_first={RESET + 10} pole_step=40 "
+              f"settle_cycle={last - 1} last_cal={last} droop_first={last + 4} droop_last={last + MODEL_HOLD}")
+    rst = [0] * RESET + [1] * (len(cal) - RESET)
+    body = [pwl("rst", "rst_n", rst, "0.5n"),
+            launched("cal0", "cal0", cal), launched("d0", "d0", d0),
+            launched("cal1", "cal1", cal), launched("d1", "d1", d1)]
+    return HEADER + params + "\n" + "\n".join(body) + "\n"
+
+
+def model_pairs():
+    """A nominal element 0 calibrates PAIR_CAL cycles from reset."""
+    cal0 = [0] * RESET + [1] * PAIR_CAL
+    d0 = [1] * (RESET + PAIR_CAL)
+    rst = [0] * RESET + [1] * PAIR_CAL
+    params = f".param first_cal={RESET} last_cal={RESET + PAIR_CAL - 1}"
+    body = [pwl("rst", "rst_n", rst, "0.5n"), launched("cal0", "cal0", cal0), launched("d0", "d0", d0)]
+    return HEADER + params + "\n" + "\n".join(body) + "\n"
+
+
 # HOLD
 HOLD_CAL = 64
 HOLD_USE = 1024
@@ -218,6 +260,8 @@ def main(folder):
     (folder / "element_cal.inc").write_text(element_cal(True))
     (folder / "element_cal_twin.inc").write_text(element_cal(False))
     (folder / "element_step.inc").write_text(element_cal(True, STEP_CYCLES))
+    (folder / "model_scenario.inc").write_text(model_scenario())
+    (folder / "model_pairs.inc").write_text(model_pairs())
     (folder / "hold.inc").write_text(hold())
     (folder / "exit.inc").write_text(leaving())
     (folder / "range.inc").write_text(correction_range())
