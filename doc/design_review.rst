@@ -210,7 +210,7 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
        2 um, so every OTA_CAL runs on half its current. The model bench measures its causes again and the
        worst element's residual after start-up, a row of our own at 0.03 % of Q_u (model_residual), reads
        0.095 to 0.130 % at the three corners (note *Model: the parameters and the scenario*).
-     - ``model`` at every corner, row model_residual, fault otacal_half_bias
+     - ``model`` at every corner, row model_residual, fault otacal_half_bias (CI run of commit e7dea8d)
    * - R21
      - Model parameters typed in from tt, offsets drawn for an element and its twin where the transistors
        have none, or a settling fraction taken as residual over correction, would make agree meaningless.
@@ -220,7 +220,7 @@ Cases run on the landed first cut and cases read from the changed plan. "Open" i
        gain from its standing input against V_OC, the exit step and the droop from element 0 in use, and the
        switch offsets from short fixed pair runs. The agreement scenario has no offsets, and its twin
        difference and windows are modelled cycle by cycle.
-     - ``model`` at every corner, row agree; ``tests/test_model_bench.py``
+     - ``model`` at every corner, row agree (CI run of commit e7dea8d); ``tests/test_model_bench.py``
    * - R22
      - Extraction renumbers devices, so alter lines on schematic names void hold and ripple.
      - serious
@@ -353,7 +353,8 @@ Cases run on the landed second step, and cases read from the plan that followed 
        on its own calibration bus, hold 24 cycles in use and are compared over two 4-cycle windows. The
        bench took 186 s at tt alone, against 413 s for element_cal alone on the same machine (note *Model:
        the parameters and the scenario*).
-     - ``model`` at every corner, row agree; the bench's time in the README's cost table
+     - ``model`` at every corner, row agree (CI run of commit e7dea8d); the bench's time in the README's
+       cost table
    * - R31
      - The model's planned equations lack OTA_CAL's finite gain, which sets the drawn element's residual.
      - moderate
@@ -362,7 +363,7 @@ Cases run on the landed second step, and cases read from the plan that followed 
        output's step between the phases measured at that corner. On the schematic this floor is under
        0.0001 of the correction and the settling tail sets the residual. The drawn element's 2.9 e / A is
        not explained by it yet; that is taken up with the redrawn element.
-     - ``model`` at every corner, row agree; the extracted element in the last step
+     - ``model`` at every corner, row agree (CI run of commit e7dea8d); the extracted element in the last step
    * - R32
      - The CPU budget left out runs and counted the landed step's core use wrongly.
      - serious

@@ -14,6 +14,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "benches")]
+import measure  # noqa: E402
+import stimulus  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PERIOD = 50e-9
 SIZE = (6.0, 3.4)
@@ -81,33 +86,38 @@ def inl_histogram(runs, out):
 
 def hold(runs, out):
     figure, axes = plt.subplots(figsize=SIZE)
+    last_cal = stimulus.RESET + stimulus.HOLD_CAL - 1
     for corner, path in found(runs, "hold", "hold.txt").items():
         data = table(path)
         time, voc = data[:, 0], data[:, 1]
-        # end of phase 2, where the C_CAL plates read V_OC
-        samples = np.arange(np.ceil(time[0] / PERIOD), np.floor(time[-1] / PERIOD)) * PERIOD + 0.95 * PERIOD
-        held = np.interp(samples, time, voc)
-        axes.plot(samples * 1e6, 1000 * (held - held[0]), label=corner)
-    axes.set_xlabel("time (us)")
+        # end of phase 2, where the C_CAL plates read V_OC, from the last calibration cycle on
+        cycles = np.arange(last_cal, np.floor(time[-1] / PERIOD - 0.95) + 1)
+        held = np.interp((cycles + 0.95) * PERIOD, time, voc)
+        axes.plot((cycles - last_cal) * PERIOD * 1e6, 1000 * (held - held[0]), label=corner)
+    axes.set_xlabel("time in use (us)")
     axes.set_ylabel("V_OC change (mV)")
-    axes.set_title("V_OC over a hold, end of phase 2 in each cycle")
+    axes.set_title("V_OC from the last calibration cycle through 51.2 us in use")
     axes.legend()
     finish(figure, axes, out, "hold.png", runs)
 
 
 def ripple(runs, out):
     figure, axes = plt.subplots(figsize=SIZE)
+    codes = stimulus.RIPPLE_CODES
     for corner, path in found(runs, "ripple", "ripple.txt").items():
-        data = table(path)
-        if data.shape[1] != 6:
-            raise PlotError(f"{path} has {data.shape[1]} columns, not 6")
-        time, clean = data[:, 0], data[:, 1]
-        for column, copy in ((3, 1), (5, 2)):
-            axes.plot(time * 1e6, 1000 * (data[:, column] - clean), label=f"{corner}, copy {copy}")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("integrator difference (mV)")
-    axes.set_title("100 mVpp 1 MHz square wave on vdd, rippled minus clean copy")
-    axes.legend(fontsize=7)
+        try:
+            time, waves, starts = measure.held_samples(path.parent, path.name, 3, PERIOD)
+            charges = [measure.delivered(time, wave, starts, stimulus.RESET, len(codes), PERIOD) for wave in waves]
+        except measure.MeasureError as error:
+            raise PlotError(f"{path}: {error}") from None
+        unit = measure.unit_charge(codes, charges[0])
+        for copy in (1, 2):
+            error = 100 * (charges[copy] - charges[0]) / (measure.FULL_SCALE * unit)
+            axes.plot(np.arange(len(codes)), error, marker="o", markersize=3, label=f"{corner}, copy {copy}")
+    axes.set_xlabel("measured cycle")
+    axes.set_ylabel("charge error (% FS)")
+    axes.set_title("100 mVpp 1 MHz square wave on vdd, against a clean copy")
+    axes.legend(fontsize=7, ncol=2)
     finish(figure, axes, out, "ripple.png", runs)
 
 

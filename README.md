@@ -16,14 +16,15 @@ two crossed-corner rows on the extracted element, which is its only listed cell;
 it from its own includes. `signoff/logeven.toml` holds every row on the schematic for now, because the extracted
 element still misses rows that the schematic meets (residual at ff_hot, settling). Its hold and ripple benches
 write their fixed pair errors from whichever element netlist is simulated. Every element bench launches cal and d
-from dclk through a register and buf_2, as the sequencer does (`benches/rig.inc`, subcircuit launch). Nothing here
-comes from a model.
+from dclk through a register and buf_2, as the sequencer does (`benches/rig.inc`, subcircuit launch). The rows inl
+and agree and our own row model_residual come from the real-number model of the eight elements (`model/`), whose
+parameters the model bench measures on the transistors at each corner. Every other figure is from transistors.
 
-Every figure below was printed by the whole `.ci/run` on a clean clone of commit 675704c with CI's ngspice (run
-(h)). element_cal and exit run at ngspice's default chgtol, hold at the default until eight cycles after the exit
+Every figure below was printed by the whole `.ci/run` on a clean clone of commit e7dea8d with CI's ngspice (run
+(j)), which ended SIGNOFF PASS for `signoff/logeven.toml` and SIGNOFF OPEN for `signoff/element.toml`. Every row
+that runs (h) and (i), on commits 675704c and 47b2563, read is unchanged to the digits shown. element_cal and exit run at ngspice's default chgtol, hold at the default until eight cycles after the exit
 and 1e-12 after, dac, ripple, range and startup at chgtol 1e-12. element_cal, element_step, range and dac take a
-1 ns maximum step, hold 2 ns, the other benches 0.5 ns. The logic and flow rows are from run (i), on commit
-47b2563, which added them and read every analog row as run (h) did.
+1 ns maximum step, hold 2 ns, the other benches 0.5 ns.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -47,7 +48,9 @@ and 1e-12 after, dac, ripple, range and startup at chgtol 1e-12. element_cal, el
 | stability_sum_cm at ss, 1.71 V, 105 C (own row) | 45 deg | | 53.4 | | schematic, stab_sum | met |
 | stability_cal, _cm | 60 and 45 deg | 85.0, 92.8 | 62.5, 67.9 | 88.9, 90.2 | schematic, stab_cal | met |
 | startup | at most 5 us | 2.05 | 3.05 | 1.2 | schematic, startup | met |
-| inl, agree | | | | | model | not built yet, pending |
+| inl (stretch at most 0.01) | at most 0.025 % FS | 0.0015 | 0.0014 | 0.0020 | model, parameters from the schematic | met, stretch met |
+| agree | at most 0.015 % of Q_u | 0.0027 | 0.0043 | 0.0017 | model against schematic, model scenario | met |
+| model_residual (own row) | at most 0.03 % of Q_u | 0.0093 | 0.0071 | 0.0126 | model, parameters from the schematic | met; 0.116, 0.118 and 0.095 under the planted fault |
 | logic_bench | no failure | 0 | | | sequencer testbench, Icarus | met; 12480 failures under the planted fault |
 | flow_violations | none | 0 | | | OpenROAD, sky130hd | met |
 | setup_slack, hold_slack (5 % derate) | at least 0 ns | | 1.658 (setup, ss 100 C 1.60 V Liberty) | 0.216 (hold, ff -40 C 1.95 V Liberty) | OpenROAD, sky130hd | met |
@@ -72,6 +75,22 @@ cases are rows of `signoff/element.toml`. Its residual at those corners reads 0.
 
 The last line of `signoff run` decides: only SIGNOFF PASS is signed off. Everything not met stands in
 `signoff/pending`, which `make test` prints.
+
+## Model
+
+`model/elements.sv` is a real-number model of the eight elements, written as the loop's equations: an element
+delivers (1 + e - k V_OC) unit charges, V_OC moves towards its end value with the pole each calibration cycle and
+falls short of it by the settling fraction and OTA_CAL's finite-gain floor, offset by the element's switch
+packets, and in use it steps by the exit step and droops. The model bench (`benches/model.py`, a signoff command
+on the element netlist that is simulated) measures each of these at its corner on the transistors, in one
+two-element scenario and four short fixed pair runs, and then runs the model in Icarus: 100 seeds of start-up
+through the sequencer with C_DAC errors of sigma 0.33 % (`model/startup_tb.sv`, which also checks ready after
+exactly 8192 cycles, the one-hot cal and the code spread every cycle of the round after it), and the scenario
+again (`model/scenario_tb.sv`) for the agreement. The parameters, how each is read and what the model leaves out
+are in the note *Model: the parameters and the scenario*. The planted fault `otacal_half_bias` (the bias block's
+OTA_CAL sinks drawn 1 um wide) fails the row model_residual. The datasheet is `doc/datasheet.md`; `make plots`
+remakes its plots from the run folders of `signoff run signoff/logeven.toml` and needs matplotlib, which CI does
+not install because CI makes no plots.
 
 ## Block diagram
 
@@ -137,8 +156,9 @@ SIGNOFF PASS is signed off.
 CI runs every bench of `signoff/logeven.toml` at tt, ss_cold and ff_hot, the three mismatch seeds, the 40 MHz
 stretch point, the crossed-corner stability rows and the exit bench with its planted fault (S7 past its exit
 latch), the sequencer's testbench in Icarus (`benches/sequencer_tb.sv` through `benches/logic.py`) with its planted
-fault (the elements above the one under calibration take din[j] in place of din[j-1]), and the sequencer's OpenROAD
-flow (`flow/run.py`), and beside it `signoff/element.toml`: DRC, LVS and extraction of the drawn element, element_cal on the
+fault (the elements above the one under calibration take din[j] in place of din[j-1]), the sequencer's OpenROAD
+flow (`flow/run.py`), the model bench at the three corners with its planted fault (OTA_CAL's bias sinks at half
+width), and beside it `signoff/element.toml`: DRC, LVS and extraction of the drawn element, element_cal on the
 extracted element at the three corners, element_step (the first 204 cycles of element_cal, for the pole and the
 settling) at the two crossed corners, and the planted layout fault. The tests run
 beside the two configurations. Every transient runs at reltol 1e-3 with KLU. dac, ripple, range and startup run at
@@ -157,6 +177,11 @@ alone just before the run, so the run is 3.96 units, against the 3.5 aimed at (`
 simulation_cost). Run (g), on commit 7328199, took 2256 s against a unit of 550 s on another machine, 4.1 units.
 Run (i), on commit 47b2563 with the logic bench and the flow added, took 3207 s; the unit took 766 s right after
 it, so 4.19 units. The machine's speed moved by 15 % within an hour, so these figures carry that much noise.
+Run (j), on commit e7dea8d with the model bench and its fault added, took 2287 s on a machine where the unit
+took 474 s right after it, so 4.83 units, over the 4.3 allowed with the model in. Its spec phase took 1882 s,
+and the faults ran after it for 402 s. signoff runs a fault's rows at two corners at a time, so the model's
+fault costs two model runs in a row at the end of CI, about 200 s each. The model bench alone took 186 s at tt,
+against 413 s for the current element_cal deck and 474 s for the unit on the same machine.
 
 | Run | Runs in CI | CPU a run in run (h) (units) | Wall time a run in run (h) (min) |
 |---|---|---|---|
@@ -176,6 +201,7 @@ it, so 4.19 units. The machine's speed moved by 15 % within an hour, so these fi
 | logic (sequencer testbench in Icarus), and under its planted fault | 1 and 1 | under 0.01 | under 0.1 |
 | flow (OpenROAD on sky130hd, two threads) | 1 | 0.16 (113 s of CPU time, alone) | 1.5 alone |
 | the tests (twin at tt and slow-hot) | 1 | 0.34 | 7 |
+| model, and under its planted fault (run (j)) | 3 and 3 | 0.39 alone (186 s against the 474 s unit) | 3.5 to 3.9 |
 
 The CPU column shares each second of a run's wall time among the runs alive then (8 cores over the number of
 runs, at most 1), from the start and end times of the run folders, against the 712 s unit. It therefore includes
@@ -187,6 +213,7 @@ last 6 minutes ran only two mismatch seeds and range, which the lock's row order
 
 | Folder | Contents |
 |---|---|
+| model/ | real-number SystemVerilog model of the eight elements, its two testbenches and the Icarus runner |
 | spice/ | one block a file |
 | rtl/ | sequencer |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints and the script that runs it and reads its reports |
@@ -194,5 +221,5 @@ last 6 minutes ran only two mismatch seeds and range, which the lock's row order
 | benches/ | ngspice decks, the shared rig, stimulus files (generated by tools/stimulus.py), measure.py and fixed_pairs.py, the sequencer's testbench and its command (logic.py) |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | tests of the measurement code, the pair errors and the logic and flow commands; cases/ holds their inputs, faults/ the planted faults |
-| tools/ | gm/ID sweep, stimulus generator, fixed pair errors read from the netlists, layout picture |
-| doc/ | design review, notes on each design failure, gm/ID tables, layout picture |
+| tools/ | gm/ID sweep, stimulus generator, fixed pair errors read from the netlists, layout picture, datasheet plots |
+| doc/ | datasheet and its plots, design review, notes on each design failure, gm/ID tables, layout picture |

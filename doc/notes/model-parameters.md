@@ -42,7 +42,7 @@ which switch groups set the residual's spread*). The model therefore leaves out 
 ## Figures
 
 The runs were made with `signoff sim signoff/logeven.toml model` on the working tree before the commit that added
-the bench. The whole CI run's figures are in the README.
+the bench (e7dea8d). The CI run of that commit read the same figures to every digit printed.
 
 | Corner | pole | settle_fraction | ota_gain | transistors (%) | model (%) | agree (%) | inl (% FS) | worst residual (%) |
 |---|---|---|---|---|---|---|---|---|
