@@ -7,7 +7,6 @@ transistor scenario's own residual.
 """
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -24,7 +23,7 @@ SCENARIO = ROOT / "benches" / "model_scenario.sp"
 PAIRS = ROOT / "benches" / "model_pairs.sp"
 # The switches that toggle on the integrator island in every calibration cycle. OTA_CAL's inner pairs are left
 # out: they move V_OC at reset by several mV, which a run this short does not separate from a packet per cycle
-# (note: the model's parameters).
+# (note: the model's parameters and scenario).
 GROUPS = ("cf_p1", "sh", "s7")
 SIGMAS = mismatch.SIGMAS
 
@@ -35,8 +34,7 @@ MIM_F_UM2 = 2e-15
 TOP_WIRE_F = 8e-15
 VREF = 0.9
 
-# ngspice prints "Error:" for a failed measure and still exits 0
-TIMEOUT_S = 3600
+TIMEOUT_S = 3600  # a hung ngspice run
 
 
 class ModelBenchError(Exception):
@@ -188,12 +186,12 @@ def unit_v(values):
     return ((middle - start) - (window - middle)) / 4
 
 
-def integrator_gain(unit_v, caps):
+def integrator_gain(step, caps):
     """Charge that the summing integrator collects for one unit charge: a unit moves the integrator's
     differential output by Q_u / C_INT at infinite gain."""
-    if unit_v == 0:
+    if step == 0:
         raise ModelBenchError("the unit cycles moved the integrator by nothing")
-    return abs(unit_v) * caps["c_int"] / (2 * VREF * caps["c_dac"])
+    return abs(step) * caps["c_int"] / (2 * VREF * caps["c_dac"])
 
 
 def parameters(scenario, pairs, caps):
