@@ -181,7 +181,9 @@ Run (j), on commit e7dea8d with the model bench and its fault added, took 2287 s
 took 474 s right after it, so 4.83 units, over the 4.3 allowed with the model in. Its spec phase took 1882 s,
 and the faults ran after it for 402 s. signoff runs a fault's rows at two corners at a time, so the model's
 fault costs two model runs in a row at the end of CI, about 200 s each. The model bench alone took 186 s at tt,
-against 413 s for the current element_cal deck and 474 s for the unit on the same machine.
+against 413 s for the current element_cal deck and 474 s for the unit on the same machine. Run (k), on commit
+b2fa562 (documents and a comment change after run (j)), took 2012 s against a unit of 433 s right after it, 4.65
+units, and read every figure of run (j) again.
 
 | Run | Runs in CI | CPU a run in run (h) (units) | Wall time a run in run (h) (min) |
 |---|---|---|---|
