@@ -63,6 +63,11 @@ def read_table(path, columns):
 
 
 # ELEMENT_CAL
+def unit_step(vint_unit, vint_mid, vint_a):
+    """The integrator's step for one unit charge: a cycle with both elements at +1 and one at -1 give four."""
+    return ((vint_mid - vint_unit) - (vint_a - vint_mid)) / 4
+
+
 def residual_pct(vint_unit, vint_mid, vint_a, vint_b, vint_end, window):
     """Signed charge difference of element 0 against its twin, in % of the unit charge.
 
@@ -72,7 +77,7 @@ def residual_pct(vint_unit, vint_mid, vint_a, vint_b, vint_end, window):
     """
     if window < 1 or window != int(window):
         raise MeasureError(f"{window:g} cycles in a window")
-    unit = ((vint_mid - vint_unit) - (vint_a - vint_mid)) / 4
+    unit = unit_step(vint_unit, vint_mid, vint_a)
     if unit == 0:
         raise MeasureError("the unit cycles moved the integrator by nothing")
     difference = ((vint_b - vint_a) - (vint_end - vint_b)) / (2 * window)

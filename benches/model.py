@@ -180,12 +180,6 @@ def transistor_runs(folder, header, netlist):
     return scenario, pairs
 
 
-def unit_v(values):
-    """The integrator's step for one unit charge, from the two unit cycles (measure.residual_pct's unit)."""
-    start, middle, window = measure.need(values, "vint_unit", "vint_mid", "vint_a")
-    return ((middle - start) - (window - middle)) / 4
-
-
 def integrator_gain(step, caps):
     """Charge that the summing integrator collects for one unit charge: a unit moves the integrator's
     differential output by Q_u / C_INT at infinite gain."""
@@ -203,10 +197,11 @@ def parameters(scenario, pairs, caps):
     steps = measure.exit_steps_mv(last_cal, use) / 1000
     exit_step = steps[-1]
     droop = droop_per_cycle(*measure.need(scenario, "voc0_droop_first", "voc0_droop", "droop_cycles"))
+    unit = measure.unit_step(*measure.need(scenario, "vint_unit", "vint_mid", "vint_a"))
     result = {"pole": pole, "settle_fraction": causes["settle_fraction"], "ota_gain": causes["ota_gain"],
               "phase_step": causes["phase_step"], "top_ratio": top_ratio, "exit_step_v": exit_step,
               "droop_per_cycle": droop, "volt_to_unit": volt_to_unit,
-              "sum_gain": integrator_gain(unit_v(scenario), caps)}
+              "sum_gain": integrator_gain(unit, caps)}
     first, last, cycles = measure.need(pairs["none"], "voc_first", "voc_last", "pair_cycles")
     for group in GROUPS:
         group_first, group_last = measure.need(pairs[group], "voc_first", "voc_last")

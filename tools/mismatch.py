@@ -513,14 +513,20 @@ OTA_INNER = [Rule("xota.foldn", "xota.foldp"), Rule("xota.srcn", "xota.srcp"), R
 DRIVERS = [("xm55", "xm57"), ("xm56", "xm58"), ("xm36", "xm38"), ("xm37", "xm39")]
 
 
-def group_pairs(spice=SPICE):
-    files, rules = CELLS["element"]
-    devices = read_cell("element", [Path(spice) / name for name in files])
+def element_group_pairs(devices):
+    """Every group of the element's own pairs: the switch groups by instance name and OTA_CAL's inner pairs."""
+    _, rules = CELLS["element"]
     element = pairs(devices, rules, "element")
     groups = {name: [pair for pair in element if pair[0].path.startswith(starts)]
               for name, starts in GROUPS.items()}
     groups["ota_inner"] = [pair for pair in pairs(devices, OTA_INNER, "element")
                            if pair not in groups["input"]]
+    return groups
+
+
+def group_pairs(spice=SPICE):
+    files, _ = CELLS["element"]
+    groups = element_group_pairs(read_cell("element", [Path(spice) / name for name in files]))
     control = {device.path: device for device in read_cell("element_ctl", [Path(spice) / "element_ctl.spice"])}
     for p_name, n_name in DRIVERS:
         p_device, n_device = control[p_name], control[n_name]
@@ -535,23 +541,18 @@ def group_pairs(spice=SPICE):
 
 def element_groups(netlist, names, spice=SPICE):
     """The named groups of the element in the netlist that is simulated, schematic or extracted."""
-    files, rules = CELLS["element"]
+    files, _ = CELLS["element"]
     schematic = read_cell("element", [Path(spice) / name for name in files])
     devices = read_cell("element", [netlist])
-    source = schematic if is_flat(devices) else devices
+    flat = is_flat(devices)
+    groups = element_group_pairs(schematic if flat else devices)
     found = {}
     for name in names:
-        if name == "ota_inner":
-            inputs = [pair for pair in pairs(source, rules, "element") if pair[0].path.startswith(GROUPS["input"])]
-            found[name] = [pair for pair in pairs(source, OTA_INNER, "element") if pair not in inputs]
-        elif name in GROUPS:
-            found[name] = [pair for pair in pairs(source, rules, "element") if pair[0].path.startswith(GROUPS[name])]
-        else:
+        if name not in groups:
             raise NetlistError(f"no switch group {name}")
-        if not found[name]:
+        if not groups[name]:
             raise NetlistError(f"group {name} has no pairs")
-        if source is schematic:
-            found[name] = extracted_pairs(schematic, found[name], devices, "element")
+        found[name] = extracted_pairs(schematic, groups[name], devices, "element") if flat else groups[name]
     return found
 
 
