@@ -428,3 +428,8 @@ Cases run on the landed second step, and cases read from the plan that followed 
      - moderate
      - Met, one run outside CI; no row, since a ripple run costs 1.25 units.
      - note *Sequencer reset: the array's charge while C_INT is cleared*
+   * - X11
+     - At 40 MHz and tt the drawn element fails the stretch point: 0.0480% of Q_u, pole 0.9820.
+     - moderate
+     - Open with R27; the rows gate nothing.
+     - one element_cal run outside CI (note *Element: the drawn element at 40 MHz*)

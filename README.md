@@ -20,11 +20,14 @@ from dclk through a register and buf_2, as the sequencer does (`benches/rig.inc`
 and agree and our own row model_residual come from the real-number model of the eight elements (`model/`), whose
 parameters the model bench measures on the transistors at each corner. Every other figure is from transistors.
 
+Full scale (FS) is code 0 to code 7, 14 Q_u, where the unit charge Q_u = 2 VREF C_DAC is 540 fC.
+
 Every figure below was printed by the whole `.ci/run` on a clean clone of commit e7dea8d with CI's ngspice (run
-(j)), which ended SIGNOFF PASS for `signoff/logeven.toml` and SIGNOFF OPEN for `signoff/element.toml`. Every row
-that runs (h) and (i), on commits 675704c and 47b2563, read is unchanged to the digits shown. element_cal and exit run at ngspice's default chgtol, hold at the default until eight cycles after the exit
-and 1e-12 after, dac, ripple, range and startup at chgtol 1e-12. element_cal, element_step, range and dac take a
-1 ns maximum step, hold 2 ns, the other benches 0.5 ns.
+(j)), which ended SIGNOFF PASS for `signoff/logeven.toml` and SIGNOFF OPEN for `signoff/element.toml`, except the
+drawn element's 40 MHz status, which names its note. Every row that runs (h) and (i), on commits 675704c and
+47b2563, read is unchanged to the digits shown. element_cal and exit run at ngspice's default chgtol, hold at the
+default until eight cycles after the exit and 1e-12 after, dac, ripple, range and startup at chgtol 1e-12.
+element_cal, element_step, range and dac take a 1 ns maximum step, hold 2 ns, the other benches 0.5 ns.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -54,7 +57,7 @@ and 1e-12 after, dac, ripple, range and startup at chgtol 1e-12. element_cal, el
 | logic_bench | no failure | 0 | | | sequencer testbench, Icarus | met; 12480 failures under the planted fault |
 | flow_violations | none | 0 | | | OpenROAD, sky130hd | met |
 | setup_slack, hold_slack (5 % derate) | at least 0 ns | | 1.658 (setup, ss 100 C 1.60 V Liberty) | 0.216 (hold, ff -40 C 1.95 V Liberty) | OpenROAD, sky130hd | met |
-| residual_40mhz, pole_40mhz (stretch) | 0.03 % and 0.98 at 40 MHz | 0.0029, 0.9799 | 0.0811, 0.9815 | 0.0172, 0.9804 | schematic, element_cal | printed, gates nothing; missed at ss_cold |
+| residual_40mhz, pole_40mhz (stretch) | 0.03 % and 0.98 at 40 MHz | 0.0029, 0.9799 | 0.0811, 0.9815 | 0.0172, 0.9804 | schematic, element_cal | printed, gates nothing; missed: the pole at ss_cold and ff_hot, the residual at ss_cold, and the drawn element fails both at tt (note *Element: the drawn element at 40 MHz*) |
 
 With the benches launched from dclk two figures moved by more than a tenth of their limits. residual_mc read
 0.0035, 0.0039 and 0.0100 % in the run of commit de3052a, and the 40 MHz residual at ss_cold 0.0055 %. At 40 MHz

@@ -119,8 +119,8 @@ are over tt, ss_cold and ff_hot; typ is tt.
 | INL of the whole circuit with the sequencer, element 0 1 % high (% FS) | tt alone, and every corner | 0.0100 | 0.0112 | 0.0144 | at most 0.025 | schematic | met |
 | Worst element's residual after start-up, 100 seeds (% of Q_u) | every corner | 0.0071 | 0.0093 | 0.0126 | at most 0.03 (our own row) | model | met |
 | Residual with mismatch, three seeds (% of Q_u) | tt | 0.0016 | 0.0125 | 0.0260 | at most 0.03 | schematic | met |
-| Residual at 40 MHz (% of Q_u, stretch) | every corner | 0.0029 | 0.0029 | 0.0811 | at most 0.03 | schematic | not met at ss_cold (0.0811), gates nothing |
-| Pole at 40 MHz (stretch) | every corner | 0.9799 | 0.9799 | 0.9815 | at most 0.98 | schematic | not met at ss_cold and ff_hot, gates nothing |
+| Residual at 40 MHz (% of Q_u, stretch) | every corner | 0.0029 | 0.0029 | 0.0811 | at most 0.03 | schematic | not met at ss_cold (0.0811), and the drawn element fails it at tt; gates nothing |
+| Pole at 40 MHz (stretch) | every corner | 0.9799 | 0.9799 | 0.9815 | at most 0.98 | schematic | not met at ss_cold and ff_hot, and the drawn element fails it at tt; gates nothing |
 | V_OC settling in phase 2 (ns) | every corner | 6.41 | 6.70 | 6.70 | at most 12 (our own row) | schematic | met |
 | the same | every corner | 12.31 | 12.31 | 13.75 | at most 12 | extracted | not met |
 | Exit step of V_OC (mV) | every corner | 0.014 | 0.217 | 0.217 | at most 1 (our own row) | schematic | met |
@@ -137,6 +137,8 @@ The drawn element misses the residual at ff_hot and the settling row because its
 near 100 where the schematic's is near 600, and its control lines carry about 50 fF of wiring. Both are taken up
 with the redrawn element. The crossed corners of the summing integrator (ff, 1.89 V, -40 C and ss, 1.71 V,
 105 C) read 67.6 and 62.3 deg and 53.4 deg (common mode).
+The drawn element's status in the two 40 MHz rows comes from one run of element_cal in `signoff/element.toml` at
+tt with a 25 ns clock, outside CI, on the circuits of commit d974355.
 
 The planted faults of the run were all caught: S7 taken past its exit latch (exit step 15.1 to 17.7 mV), the
 elements above the calibrating one taking din[j] (12480 testbench failures), OTA_CAL's bias sinks drawn at half
