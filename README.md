@@ -186,7 +186,10 @@ and the faults ran after it for 402 s. signoff runs a fault's rows at two corner
 fault costs two model runs in a row at the end of CI, about 200 s each. The model bench alone took 186 s at tt,
 against 413 s for the current element_cal deck and 474 s for the unit on the same machine. Run (k), on commit
 b2fa562 (documents and a comment change after run (j)), took 2012 s against a unit of 433 s right after it, 4.65
-units, and read every figure of run (j) again.
+units, and read every figure of run (j) again. Run (l), on commit d974355 (a shared grouping of the element's
+pairs and one unit-step formula), took 2419 s against a unit of 545 s right after it, 4.44 units. Run (m), on
+commit 6acddbd (documents), took 6265 s against a unit of 1189 s right after it, 5.27 units, on a day when the
+machine ran about 2.4 times slower; that is 87 % of CI's 120 minutes. Both read every figure of run (j) again.
 
 | Run | Runs in CI | CPU a run in run (h) (units) | Wall time a run in run (h) (min) |
 |---|---|---|---|
